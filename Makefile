@@ -1,0 +1,49 @@
+# gaspless-audiodac build and test
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+SIGNOFF  ?= signoff
+
+RTL      := $(sort $(wildcard rtl/*.sv))
+COSIM    := build/rtl/channel_stimulus.vvp
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
+
+.PHONY: all rtl logic-test channel signoff test clean
+
+all: rtl
+
+# logic compiled for d_cosim inside ngspice
+rtl: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/channel_stimulus.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s channel_stimulus -o $@ $^
+
+# short Icarus tests, each self-checking; a failed check stops make
+logic-test: $(RTL)
+	mkdir -p build/logic
+	@set -e; for t in $(LOGIC_TESTS); do \
+	  $(IVERILOG) -g2012 -Wall -I tests/logic -s $$t -o build/logic/$$t.vvp tests/logic/$$t.sv $(RTL); \
+	  $(VVP) -n build/logic/$$t.vvp > build/logic/$$t.log || { cat build/logic/$$t.log; exit 1; }; \
+	  cat build/logic/$$t.log; \
+	done
+	@echo "logic: $$(cat build/logic/*.log | grep -c '^pass ') passed, $$(cat build/logic/*.log | grep -c '^FAIL ') failed"
+
+# whole channel at typical, plot of out through wake-up and the step
+channel: rtl
+	$(SIGNOFF) sim signoff/audiodac.toml channel --corner tt
+	$(PYTHON) tools/plot_channel.py build/signoff/audiodac.sim.channel/spec/channel/tt/channel_out.txt doc/channel_tt.png
+
+# every configuration, whole; the verdict is the last line of each
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: logic-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+`timescale 1ns / 1ps
+
+module audiodac_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic [15:0] sample,
+    output logic        sample_load,
+    output logic        data,
+    output logic        dac_clk,
+    output logic        sw_en,
+    output logic        bias_en,
+    output logic        drive_en,
+    output logic        clamp
+);
+
+    logic clear_n;
+    logic active;
+    logic signed [15:0] interpolated;
+    logic modulator_bit;
+
+    audiodac_sequencer sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .enable   (enable),
+        .clear_n  (clear_n),
+        .active   (active),
+        .sw_en    (sw_en),
+        .bias_en  (bias_en),
+        .drive_en (drive_en),
+        .clamp    (clamp)
+    );
+
+    audiodac_cic cic (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .run         (active),
+        .sample      (sample),
+        .sample_load (sample_load),
+        .out         (interpolated)
+    );
+
+    audiodac_modulator modulator (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .run     (active),
+        .u       (interpolated),
+        .bit_out (modulator_bit)
+    );
+
+    // bit stream register
+    // data follows sw_en by one clock to meet the first dac_clk pulse with its first bit
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n)
+            data <= 1'b0;
+        else
+            data <= active & modulator_bit;
+
+    audiodac_clock_gate clock_gate (
+        .clk       (clk),
+        .clear_n   (clear_n),
+        .enable    (sw_en),
+        .gated_clk (dac_clk)
+    );
+
+endmodule
