@@ -1,0 +1,19 @@
+atten: switch node to output, switch held on the vrefp side
+
+.include $ROOT/circuits/filter_core.sp
+.include $ROOT/benches/held_channel.sp
+
+xhigh out held_channel data_level=1
+.nodeset v(xhigh.xcore.xsw.m1)={vdd} v(xhigh.xcore.xsw.d)={vdd}
+
+.control
+set num_threads=1
+alter @v.xhigh.vvrefp[acmag] = 1
+ac lin 1 5.6448meg 5.6448meg
+let sw_to_out_db = db(v(xhigh.xcore.sw)) - db(v(out))
+print sw_to_out_db
+ac lin 1 20k 20k
+let atten20k_db = db(v(xhigh.xcore.sw)) - db(v(out))
+print atten20k_db
+.endc
+.end

@@ -1,0 +1,66 @@
+channel: whole channel from power-down, wake-up, mid-scale, half-scale step
+
+.include $ROOT/circuits/filter_core.sp
+.include $ROOT/circuits/audiodac.sp
+.include $ROOT/benches/board.sp
+
+.param tclk=177.154195n
+
+* clock and enable, 50 ohm and 1 ns edges
+vclk clk_s 0 pulse(0 {vdd_logic} 0 1n 1n {tclk/2-1n} {tclk})
+rclk clk_s clk 50
+ven enable_s 0 pwl(0 0 2u 0 2.001u {vdd_logic})
+ren enable_s enable 50
+
+* logic with its sample source, code step right after the first strobe from 82 us
+abridge_in [clk enable] [clk_d enable_d] to_digital
+.model to_digital adc_bridge in_low={0.5*vdd_logic} in_high={0.5*vdd_logic} rise_delay=10p fall_delay=10p
+alogic [clk_d enable_d] [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d stepped_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/channel_stimulus.vvp"]
+abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d stepped_d]
++ [data dac_clk sw_en bias_en drive_en clamp sample_load stepped] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic} t_rise=100p t_fall=100p
+
+xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
+
+.control
+set num_threads=1
+save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+tran 20n 200u 0 5n
+
+* edges
+let half = v(dvdd)[0] / 2
+meas tran t_enable when v(enable)=$&half rise=1
+meas tran t_step when v(stepped)=$&half rise=1
+let t_settle_from = t_step - 20u
+let t_mean_from = t_step + 90u
+let t_mean_to = t_step + 100u
+
+* settled mid-scale and the step
+meas tran v_settled avg v(out) from=$&t_settle_from to=$&t_step
+meas tran v_stepped avg v(out) from=$&t_mean_from to=$&t_mean_to
+let step_v = v_stepped - v_settled
+
+* wake-up, last excursion beyond 1 mV before the step, and the pop
+let deviation = abs(v(out) - v_settled)
+let awake = (time gt t_enable) * (time lt t_step)
+let outside = (deviation gt 1m) * awake
+let t_last = vecmax(time * outside)
+let t_wake_us = (t_last - t_enable) * 1e6
+let pop_mv = vecmax(deviation * awake) * 1e3
+
+* supply power at mid-scale
+meas tran i_avdd avg i(vavdd) from=$&t_settle_from to=$&t_step
+meas tran i_dvdd avg i(vdvdd) from=$&t_settle_from to=$&t_step
+let power_mw = -(i_avdd * v(avdd)[0] + i_dvdd * v(dvdd)[0]) * 1e3
+
+echo "t_wake_us = $&t_wake_us"
+echo "pop_mv = $&pop_mv"
+echo "power_mw = $&power_mw"
+echo "step_v = $&step_v"
+
+* waveform for the datasheet plot
+linearize v(out) v(enable)
+wrdata channel_out.txt v(out) v(enable)
+.endc
+.end
