@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl logic-test channel signoff test clean
+.PHONY: all rtl logic-test model-test channel noise-contributions signoff test clean
 
 all: rtl
 
@@ -32,6 +32,17 @@ logic-test: $(RTL)
 	done
 	@echo "logic: $$(cat build/logic/*.log | grep -c '^pass ') passed, $$(cat build/logic/*.log | grep -c '^FAIL ') failed"
 
+# measurement code against known answers
+model-test:
+	$(PYTHON) -m pytest -q tests/model
+
+# in-band noise by block at one corner, switch held high and low
+NOISE_CORNER ?= ss_hot
+noise-contributions:
+	$(SIGNOFF) sim signoff/audiodac.toml noise --corner $(NOISE_CORNER) --samples 0
+	$(PYTHON) model/noise_contributions.py build/signoff/audiodac.sim.noise/spec/noise/$(NOISE_CORNER)/noise_high.txt xhigh
+	$(PYTHON) model/noise_contributions.py build/signoff/audiodac.sim.noise/spec/noise/$(NOISE_CORNER)/noise_low.txt xlow
+
 # whole channel at typical, plot of out through wake-up and the step
 channel: rtl
 	$(SIGNOFF) sim signoff/audiodac.toml channel --corner tt
@@ -43,7 +54,7 @@ signoff: rtl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: logic-test signoff
+test: logic-test model-test signoff
 
 clean:
 	rm -rf build

@@ -30,10 +30,12 @@ noise v(out_high) vnoise_in dec 30 20 20k 1
 setplot noise2
 let inband_uvrms = onoise_total * 1e6
 echo "inband_uvrms = $&inband_uvrms"
+print all > noise_high.txt
 
 noise v(out_low) vnoise_in dec 30 20 20k 1
 setplot noise4
 let inband_uvrms = onoise_total * 1e6
 echo "inband_uvrms = $&inband_uvrms"
+print all > noise_low.txt
 .endc
 .end

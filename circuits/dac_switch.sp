@@ -3,7 +3,7 @@
 .subckt dac_switch data data_b clk clk_b en en_b vrefp vrefn sw avdd vss
 
 * Both flop phases come from clk_b, so that the shifters' rise and fall delays cannot make
-* them overlap. clk and data_b are not used.
+* them overlap. clk, data_b and en_b are not used.
 xmpc1 ckn clk_b avdd avdd sg13_hv_pmos w=2u l=0.45u      $ local phases, fan-out of four
 xmnc1 ckn clk_b vss  vss  sg13_hv_nmos w=1u l=0.45u
 xmpc2 ck  ckn   avdd avdd sg13_hv_pmos w=2u l=0.45u
@@ -22,51 +22,56 @@ xmnm3 m1 ck  m3 vss  sg13_hv_nmos w=0.3u l=0.45u
 * slave, takes data on the rising edge of clk_b
 xmps0 s1 ckn m2 avdd sg13_hv_pmos w=1u l=0.45u
 xmns0 s1 ck  m2 vss  sg13_hv_nmos w=0.5u l=0.45u
-xmps1 d  s1 avdd avdd sg13_hv_pmos w=2u l=0.45u       $ drives both gate inputs
+xmps1 d  s1 avdd avdd sg13_hv_pmos w=2u l=0.45u       $ drives the p gate and the inverter
 xmns1 d  s1 vss  vss  sg13_hv_nmos w=1u l=0.45u
 xmps2 s3 d  avdd avdd sg13_hv_pmos w=0.3u l=0.45u
 xmns2 s3 d  vss  vss  sg13_hv_nmos w=0.3u l=0.45u
 xmps3 s1 ck  s3 avdd sg13_hv_pmos w=0.3u l=0.45u
 xmns3 s1 ckn s3 vss  sg13_hv_nmos w=0.3u l=0.45u
+xmpdb db d avdd avdd sg13_hv_pmos w=1u l=0.45u       $ settles inside the gap
+xmndb db d vss  vss  sg13_hv_nmos w=0.5u l=0.45u
 
-* p side: nand of d, en and the n gate being off
-xmpa1 pa d    avdd avdd sg13_hv_pmos w=2.5u l=0.45u  $ same input load as the nor
-xmpa2 pa en   avdd avdd sg13_hv_pmos w=2.5u l=0.45u
-xmpa3 pa noff avdd avdd sg13_hv_pmos w=2.5u l=0.45u
-xmna3 pa noff pa2  vss  sg13_hv_nmos w=1u l=0.45u    $ late input next to the output
-xmna1 pa2 d   pa1  vss  sg13_hv_nmos w=1u l=0.45u
-xmna2 pa1 en  vss  vss  sg13_hv_nmos w=1u l=0.45u
-xmpb  pb pa avdd avdd sg13_hv_pmos w=4u l=0.45u     $ mirrors nb
-xmnb  pb pa vss  vss  sg13_hv_nmos w=2u l=0.45u
-xmpg  pg pb avdd avdd sg13_hv_pmos w=10u l=0.45u
-xmng  pg pb vss  vss  sg13_hv_nmos w=10u l=0.45u    $ make edge, 0.6 pF gate in about 0.2 ns
+* Both switches open on every rising edge of clk_b and the selected one closes when ph
+* rises, one gap later. The make edge of either side then comes from the same ph edge,
+* so the gap delay stays out of the edge skew, and the charge of each break and make
+* depends only on one bit, which keeps it linear.
+xmpr gr clk_b avdd avdd sg13_hv_pmos w=1u l=0.45u      $ small beside the resistor
+xmnr gr clk_b vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xrd  gr rc vss rppd w=0.5u l=19u                        $ sets the gap
+xcd  rc vss cap_cmim w=8u l=8u                         $ poly and mim spread less than gate delays
+xmpd1 rcb rc avdd avdd sg13_hv_pmos w=1u l=0.45u      $ squares up the rc ramp
+xmnd1 rcb rc vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xmpd2 dlb rcb avdd avdd sg13_hv_pmos w=1u l=0.45u
+xmnd2 dlb rcb vss  vss  sg13_hv_nmos w=0.5u l=0.45u
+xmph1 ph clk_b avdd avdd sg13_hv_pmos w=2u l=0.45u      $ ph falls one stage after clk_b, ahead of d
+xmph2 ph dlb   avdd avdd sg13_hv_pmos w=2u l=0.45u
+xmnh1 ph clk_b ph1  vss  sg13_hv_nmos w=2u l=0.45u
+xmnh2 ph1 dlb  vss  vss  sg13_hv_nmos w=2u l=0.45u
 
-* n side: nor of d, en_b and the p gate being on
-xmpo2 no1 en_b avdd avdd sg13_hv_pmos w=2.5u l=0.45u
-xmpo1 no2 d    no1  avdd sg13_hv_pmos w=2.5u l=0.45u
-xmpo3 na  pon  no2  avdd sg13_hv_pmos w=2.5u l=0.45u $ mirror of the nand stack
-xmno1 na d    vss vss sg13_hv_nmos w=1u l=0.45u
-xmno2 na en_b vss vss sg13_hv_nmos w=1u l=0.45u
-xmno3 na pon  vss vss sg13_hv_nmos w=1u l=0.45u
-xmpnb nb na avdd avdd sg13_hv_pmos w=5u l=0.45u
-xmnnb nb na vss  vss  sg13_hv_nmos w=1.6u l=0.45u
-xmpng ng nb avdd avdd sg13_hv_pmos w=8u l=0.45u     $ make edge, set for equal rise and fall delay at tt
-xmnng ng nb vss  vss  sg13_hv_nmos w=4u l=0.45u
+* p side, on when d, en and ph are high
+xmpa1 pa d  avdd avdd sg13_hv_pmos w=2u l=0.45u        $ break edge only
+xmpa2 pa en avdd avdd sg13_hv_pmos w=2u l=0.45u
+xmpa3 pa ph avdd avdd sg13_hv_pmos w=2u l=0.45u
+xmna3 pa ph pa2 vss sg13_hv_nmos w=3u l=0.45u           $ make input next to the output
+xmna1 pa2 d pa1 vss sg13_hv_nmos w=3u l=0.45u
+xmna2 pa1 en vss vss sg13_hv_nmos w=3u l=0.45u
+xmpb pb pa avdd avdd sg13_hv_pmos w=8u l=0.45u          $ matches the ng pull-up
+xmnb pb pa vss  vss  sg13_hv_nmos w=3u l=0.45u
+xmpg pg pb avdd avdd sg13_hv_pmos w=10u l=0.45u         $ break edge
+xmng pg pb vss  vss  sg13_hv_nmos w=20u l=0.45u          $ make edge into the p switch gate
 
-* break-before-make delay, three long stages from each switch gate
-* The p/n ratio of these stages trims the edge skew at tt, so near-equal widths are intended.
-xmpf1 pf1 pg  avdd avdd sg13_hv_pmos w=0.76u l=1u   $ sets the gap, about 2 ns at tt
-xmnf1 pf1 pg  vss  vss  sg13_hv_nmos w=0.64u l=1u
-xmpf2 pf2 pf1 avdd avdd sg13_hv_pmos w=0.76u l=1u
-xmnf2 pf2 pf1 vss  vss  sg13_hv_nmos w=0.64u l=1u
-xmpf3 pon pf2 avdd avdd sg13_hv_pmos w=0.76u l=1u
-xmnf3 pon pf2 vss  vss  sg13_hv_nmos w=0.64u l=1u
-xmpe1 ne1 ng  avdd avdd sg13_hv_pmos w=0.76u l=1u
-xmne1 ne1 ng  vss  vss  sg13_hv_nmos w=0.64u l=1u
-xmpe2 ne2 ne1 avdd avdd sg13_hv_pmos w=0.76u l=1u
-xmne2 ne2 ne1 vss  vss  sg13_hv_nmos w=0.64u l=1u
-xmpe3 noff ne2 avdd avdd sg13_hv_pmos w=0.76u l=1u
-xmne3 noff ne2 vss  vss  sg13_hv_nmos w=0.64u l=1u
+* n side, on when d is low and en and ph are high
+* The p side has one stage more. Its pb pull-up is matched by the ng pull-up and its pg
+* pull-down by the weaker na stack, so both make paths hold the same mix of pull-up and
+* pull-down delay.
+xmpn1 na db avdd avdd sg13_hv_pmos w=2u l=0.45u        $ break edge only
+xmpn2 na en avdd avdd sg13_hv_pmos w=2u l=0.45u
+xmpn3 na ph avdd avdd sg13_hv_pmos w=2u l=0.45u
+xmnn3 na ph na2 vss sg13_hv_nmos w=2.2u l=0.45u         $ slower than pa by the pg pull-down
+xmnn1 na2 db na1 vss sg13_hv_nmos w=2.2u l=0.45u
+xmnn2 na1 en vss vss sg13_hv_nmos w=2.2u l=0.45u
+xmpng ng na avdd avdd sg13_hv_pmos w=13u l=0.45u         $ make edge, matches the pb pull-up
+xmnng ng na vss  vss  sg13_hv_nmos w=6u l=0.45u         $ break edge
 
 * switches
 xmsp sw pg vrefp avdd sg13_hv_pmos w=220u l=0.45u ng=20 $ ron 49 ohm at ss_hot
@@ -79,17 +84,16 @@ cw_m1 m1 vss 10f
 cw_m2 m2 vss 10f
 cw_s1 s1 vss 10f
 cw_d d vss 10f
+cw_db db vss 10f
+cw_gr gr vss 10f
+cw_rc rc vss 10f
+cw_rcb rcb vss 10f
+cw_dlb dlb vss 10f
+cw_ph ph vss 10f
 cw_pa pa vss 10f
 cw_pb pb vss 10f
 cw_pg pg vss 10f
 cw_na na vss 10f
-cw_nb nb vss 10f
 cw_ng ng vss 10f
-cw_pf1 pf1 vss 10f
-cw_pf2 pf2 vss 10f
-cw_pon pon vss 10f
-cw_ne1 ne1 vss 10f
-cw_ne2 ne2 vss 10f
-cw_noff noff vss 10f
 
 .ends dac_switch

@@ -1,4 +1,4 @@
-dac_switch block bench: skew, on-resistance, charge per edge, gap and supply current
+dac_switch block bench: skew, on-resistance, charge per edge, gap, supply current and the open state
 .param period=177.154n
 .param t0=20n
 .param vcm={vdd/2}
@@ -58,6 +58,18 @@ xswp hi hi_b clk2 clk2_b en2 en2_b vrefp2 vrefn2 swp avdd 0 dac_switch
 xswn lo lo_b clk2 clk2_b en2 en2_b vrefp2 vrefn2 swn avdd 0 dac_switch
 rrp2 vrefp_src vrefp2 10
 rrn2 vrefn_src vrefn2 10
+
+* a fourth switch with en low and its inputs static, sw on R1 to its own virtual ground
+vpd avdd_pd 0 {vdd}
+vrp3 vrefp3 0 {vcm+1}
+vrn3 vrefn3 0 {vcm-1}
+vvg3 vg3 0 {vcm}
+xswo hi hi_b lo lo_b lo lo_b vrefp3 vrefn3 swo avdd_pd 0 dac_switch
+xr3a swo r3a 0 rppd w=2u l=139.37u
+xr3b r3a r3b 0 rppd w=2u l=139.37u
+xr3c r3b r3c 0 rppd w=2u l=139.37u
+xr3d r3c vg3 0 rppd w=2u l=139.37u
+cw_swo swo 0 50f
 
 * 1 mA test current from 1.2 us, into the n side and out of the p side
 itp swp 0 pwl(0 0 1.2u 0 1.21u 1m)
@@ -148,5 +160,30 @@ let ron_p_ohm = ((m_rp1 - m_vp1) - (m_rp0 - m_vp0))/1m
 let ron_n_ohm = ((m_vn1 - m_rn1) - (m_vn0 - m_rn0))/1m
 echo "ron_p_ohm = $&ron_p_ohm"
 echo "ron_n_ohm = $&ron_n_ohm"
+
+* open state with en low, from the transient
+meas tran m_iop avg i(vrp3) from=0.7u to=1.15u
+meas tran m_ion avg i(vrn3) from=0.7u to=1.15u
+meas tran m_ipd avg i(vpd) from=0.7u to=1.15u
+meas tran m_swo avg v(swo) from=0.7u to=1.15u
+meas tran m_pgo avg v(xswo.pg) from=0.7u to=1.15u
+meas tran m_ngo avg v(xswo.ng) from=0.7u to=1.15u
+let i_off_p_na = -m_iop*1e9
+let i_off_n_na = m_ion*1e9
+let i_off_na = abs(i_off_p_na)
+if abs(i_off_n_na) > i_off_na
+  let i_off_na = abs(i_off_n_na)
+end
+let sw_off_mv = (m_swo - vcmv)*1e3
+let pg_off_mv = (v(avdd_pd)[10] - m_pgo)*1e3
+let ng_off_mv = m_ngo*1e3
+let i_pd_na = -m_ipd*1e9
+echo "i_off_p_na = $&i_off_p_na"
+echo "i_off_n_na = $&i_off_n_na"
+echo "i_off_na = $&i_off_na"
+echo "sw_off_mv = $&sw_off_mv"
+echo "pg_off_mv = $&pg_off_mv"
+echo "ng_off_mv = $&ng_off_mv"
+echo "i_pd_na = $&i_pd_na"
 .endc
 .end

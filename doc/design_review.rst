@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had
+no part in it, and a second set of cases came later from reading the plan and
+the specification. Each case below held for the plan. The table gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Figures named in the last column are printed by the
+benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A modulator started from zero state falls into 1001, a 1.41 MHz tone
+       that leaves 1.2 mV of ripple at out and never meets the 1 mV wake
+       window.
+     - blocks wake_time
+     - Both integrators are held at the 1010 limit-cycle state (+FS/4 and 0)
+       while the channel is off.
+     - ``tests/logic/idle_pattern_test.sv``; channel bench ``t_wake_us``
+   * - DR-2
+     - A difference between rising and falling edge delays at sw gives
+       second-harmonic distortion (20 ps for -90 dBc).
+     - blocks sndr
+     - data is retimed at 3.3 V by a flip-flop right before mirrored P and N
+       drivers.
+     - ``benches/blocks/dac_switch.sp`` prints ``skew_ps``; the model's SNDR
+       row is not built yet
+   * - DR-3
+     - When the bias starts, OA2's output stage could push a few hundred uA
+       into the closed clamp and the vcm source.
+     - blocks wake_pop
+     - OA2's output stage waits for drive_en, and while drive is low its
+       first-stage output is preset to the balanced gate voltage.
+     - channel bench ``pop_mv``; ``benches/blocks/opamp_drive.sp``
+   * - DR-4
+     - The offset term of the pop is -4 Vos1 + 2 Vos2 + 2 Vos3, larger than
+       first budgeted.
+     - wake_pop margin
+     - Input pairs are sized for 0.6 mV (OA1) and 0.8 mV sigma.
+     - channel bench ``pop_mv`` with 8 mismatch samples
+   * - DR-5
+     - With data toggling in power-down, the data shifter and switch drivers
+       draw current from avdd.
+     - powerdown margin
+     - The logic gates data and dac_clk with sw_en, so every shifter input is
+       static while off.
+     - pd bench, logic running in d_cosim with the clock on
+   * - DR-6
+     - The DC gain is R3 R5/(R1 R6), and with narrow rppd units its mismatch
+       alone takes most of the 5 mV step allowance.
+     - step margin
+     - Units are 2 um wide and the switch Ron is 60 Ohm or less.
+     - channel bench ``step_v`` at every corner and with 8 mismatch samples
+   * - DR-7
+     - If the host stops clk and then drops enable, a synchronised enable
+       would leave the channel running with its output unclamped.
+     - serious in use
+     - enable low clears the sequencer asynchronously.
+     - ``tests/logic/clock_stop_test.sv``
+   * - DR-8
+     - With dvdd absent, cross-coupled shifters can power up with bias_en
+       and sw_en high and clamp low.
+     - serious in use
+     - Each shifter powers up in its safe state (clamp high, the others low).
+     - pd bench, second ``i_avdd_ua`` with dvdd at 0 and avdd ramped
+   * - DR-9
+     - Resistor flicker noise and a weak-inversion input pair at 125 C thin
+       the noise margin.
+     - noise margin
+     - Op-amp noise is budgeted at 125 C and the 2 um units halve the
+       resistor flicker power.
+     - noise bench at ss_hot
+   * - DR-10
+     - An extra comb register would delay the CIC step by 128 clocks and
+       move the step mean by 19 to 30 mV.
+     - step timing
+     - No extra comb register. The step completes 256 clocks after the new
+       sample is taken, and the channel bench changes the code right after a
+       sample_load strobe.
+     - ``tests/logic/cic_step_test.sv``; channel bench ``step_v``
+   * - DR-11
+     - If dac_switch captured data on the same clock edge that launches it,
+       unequal shifter delays could race, so that falls are taken a cycle
+       early.
+     - blocks step and sndr
+     - data is launched on rising clk and retimed on the falling edge of
+       dac_clk, about 88 ns from either data edge.
+     - ``benches/blocks/dac_switch.sp``; a skew constraint for the logic
+       outputs comes with the flow, not built yet
+   * - DR-12
+     - Releasing the clamp on a switch edge starts v1 from the peak of its
+       triangle ripple, which adds about 9 to 11 mV to the pop.
+     - wake_pop margin
+     - The switch moves on the falling clock edge and clamp on the rising
+       one, so the release falls half a period from every switch edge, where
+       the v1 triangle crosses zero.
+     - channel bench ``pop_mv``
+   * - DR-13
+     - drive_en 32 clocks after bias_en can turn on OA2's output stage while
+       a slow bias is still starting, and the surplus current enters the
+       clamp.
+     - blocks wake_pop
+     - drive_en rises 80 clocks (14.2 us) after bias_en, beyond the 10 us
+       start-up limit plus first-stage settling. The release stays at 128
+       clocks.
+     - ``tests/logic/sequencer_test.sv``; startup bench; channel bench
+       ``pop_mv``
+   * - DR-14
+     - Edge skew is measured only at nominal corners, while mismatch between
+       the two break-before-make gaps can move SNDR below 82 dB unseen.
+     - blocks sndr
+     - The dac_switch skew bench is to run with the fixed mismatch seeds at
+       each corner and give the model the largest skew.
+     - not built yet, listed in signoff/pending
+   * - DR-15
+     - One bias pin per op-amp fixes the tail-to-output ratio, so OA2 at
+       400 uA output current would also get 160 uA of tail and too much
+       bandwidth for its 100 pF load.
+     - blocks stability_oa2
+     - The op-amp has separate tail (ibias) and output-stage (iout) bias
+       inputs, carried through bias and filter_core.
+     - stability bench, all three loops
