@@ -14,12 +14,17 @@ vnoise_in nin 0 dc 0 ac 1
 rnoise_in nin 0 1k
 
 * The retiming flop holds its state with the clock stopped, so the state is
-* given as a hint to the operating point search.
+* given as a hint to the operating point search. The hint does not always
+* hold: where stepping or the transient fallback decides the flop, both copies
+* can end in one state, which out_high_v and out_low_v show.
 .nodeset v(xhigh.xcore.xsw.m1)={vdd} v(xhigh.xcore.xsw.d)={vdd}
 .nodeset v(xlow.xcore.xsw.m1)=0 v(xlow.xcore.xsw.d)=0
 
 .control
 set num_threads=1
+* When gmin and source stepping fail, ngspice falls back to a transient of
+* 10 us, which leaves the 44 kHz filter unsettled. This one runs 300 us.
+optran 1 1 1 100n 300u 0
 op
 let out_high_v = v(out_high)
 let out_low_v = v(out_low)

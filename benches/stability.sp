@@ -72,6 +72,9 @@ xi3 probed_filter ia3=1
 
 .control
 set num_threads=1
+* When gmin and source stepping fail, ngspice falls back to a transient of
+* 10 us, which leaves the 44 kHz filter unsettled. This one runs 300 us.
+optran 1 1 1 100n 300u 0
 ac dec 40 1k 1g
 
 * Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = (1 - il)/il written out

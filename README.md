@@ -38,7 +38,7 @@ are 50 pF of 25 cap_cmim units each.
 | Block | File | Function |
 |---|---|---|
 | level_shifter, level_shifter_high | circuits/level_shifter*.sp | 1.2 V to 3.3 V, zero static current, safe state with dvdd absent (clamp high, the others low) |
-| dac_switch | circuits/dac_switch.sp | flip-flop retiming data on the falling edge of dac_clk, break-before-make drivers, PMOS to vrefp and NMOS to vrefn |
+| dac_switch | circuits/dac_switch.sp | flip-flop retiming data on the falling edge of dac_clk; the switch opens on that edge and closes one gap (1.3 to 2.9 ns) later on the side data selects, PMOS to vrefp and NMOS to vrefn |
 | opamp | circuits/opamp.sp | two-stage Miller, large PMOS input pair, separate tail (ibias) and output-stage (iout) bias, output stage enabled by drive |
 | bias | circuits/bias.sp | beta multiplier on rppd with start-up and power-down |
 | clamp | circuits/clamp.sp | transmission gates out to vcm, x1 to v1 and x2 to v2 |
@@ -46,3 +46,95 @@ are 50 pF of 25 cap_cmim units each.
 | filter_core | circuits/filter_core.sp | switch, three op-amps and the arrays |
 | audiodac | circuits/audiodac.sp | channel top with the logic buffers, shifters, bias, core and clamp |
 | logic | rtl/*.sv | CIC interpolator, Boser-Wooley modulator, sequencer and clock gate |
+
+## Results
+
+Every figure below is from transistor-level schematic netlists with estimated
+wire loads; no layout exists yet. Each was printed by the command in its row,
+run from the project's root. `signoff sim` prints a bench's figures at one
+corner, and `signoff run` runs every bench at every corner. The noise figure
+is an estimate from .noise with the switch held high and then low, because
+ngspice has no periodic noise analysis. At ss_hot and ff_cold the operating
+point search leaves the retiming flop in one state in both held copies, so
+both noise figures there are for that one state (see `signoff/pending`). The
+rows that name `signoff run` come from one whole run of the configuration on
+8 cores; the others from `signoff sim` at each corner C after the held benches
+gained a 300 us transient fallback for their operating point.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Run |
+|---|---|---|---|---|---|---|
+| In-band noise, switch held (uVrms), .noise estimate | at most 24 | 18.48 | 22.48 | 15.92 | 17.03 | `signoff sim signoff/audiodac.toml noise --corner C` |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5012 | 0.5008 | 0.5013 | 0.5011 | `signoff run signoff/audiodac.toml` |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5003 to 0.5021 | | | | `signoff run signoff/audiodac.toml` |
+| Supply power at mid-scale (mW) | at most 3.8 at tt | 2.75 | | | | `signoff run signoff/audiodac.toml` |
+| Attenuation, sw to out at 5.6448 MHz (dB) | at least 70 | 79.3 | 82.6 | 76.1 | 83.0 | `signoff sim signoff/audiodac.toml atten --corner C` |
+| Wake-up to within 1 mV (us) | at most 50 | 34.4 | 24.4 | 36.1 | 32.6 | `signoff run signoff/audiodac.toml` |
+| Wake-up pop (mV) | at most 20 | 4.6 | 4.6 | 5.5 | 3.4 | `signoff run signoff/audiodac.toml` |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.5 to 11.1 | | | | `signoff run signoff/audiodac.toml` |
+| Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.026 / 0.026 | 0.016 / 0.015 | 0.059 / 0.059 | 0.016 / 0.015 | `signoff run signoff/audiodac.toml` |
+| Phase margin OA1 (deg) | at least 45 | 108.0 | 108.2 | 106.0 | 111.6 | `signoff sim signoff/audiodac.toml stability --corner C` |
+| Phase margin OA2 (deg) | at least 45 | 61.9 | 73.0 | 57.8 | 63.5 | `signoff sim signoff/audiodac.toml stability --corner C` |
+| Phase margin OA3 (deg) | at least 45 | 51.5 | 53.9 | 46.4 | 54.7 | `signoff sim signoff/audiodac.toml stability --corner C` |
+| Bias start-up (us) | at most 10 | 0.18 | 0.21 | 0.17 | 0.20 | `signoff run signoff/audiodac.toml` |
+| SNDR, THD, model against transistors | | not built | | | | |
+| Logic bench, reset test row, flow slack | | not built | | | | |
+
+The in-band noise by block, from `make noise-contributions` (schematic,
+ss_hot, switch held either way), is 17.4 uVrms from the resistors' thermal
+noise, 11.5 from OA1, 5.9 from OA2, 5.7 from OA3 and 2.1 from the resistors'
+flicker noise, 22.5 uVrms in all. At tt the same run gives 14.6, 9.1, 4.6,
+4.5 and 2.1, 18.5 uVrms in all.
+
+Block benches under `benches/blocks/` were run with the kit's corner models
+outside sign-off. Their figures that the rows do not judge are these
+(schematic, all four corners):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| dac_switch edge skew (ps), design target 20 | -10.6 | -23.0 | -7.0 | +0.5 |
+| dac_switch break-before-make gap, rise/fall (ns) | 2.04/1.65 | 2.89/2.30 | 1.56/1.27 | 2.37/1.91 |
+| dac_switch Ron, P/N (Ohm) | 33.7/23.8 | 48.9/37.6 | 25.2/17.6 | 37.7/21.6 |
+| level shifter delay, rise/fall (ns) | 1.31/1.70 | 2.55/2.82 | 0.81/1.17 | 2.39/2.33 |
+| clamp out-to-vcm Ron (Ohm) | 8.2 | 15.9 | 5.1 | 10.6 |
+| op-amp input noise at 1 kHz (nV/rtHz) | 24.2 | 30.8 | 20.0 | 21.9 |
+
+## Using it
+
+`signoff` is a tool the project needs on the machine. It judges what the
+project builds and runs the benches itself. The last line of `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
+failure is on the list in `signoff/pending`. `signoff/audiodac.limits.toml`
+is an unchanged copy of the specification's locked corners and rows.
+
+| Command | What it does |
+|---|---|
+| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors) and writes `doc/channel_tt.png` |
+| `make test` | builds the logic, runs the Icarus tests and the measurement tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
+| `make logic-test` | the Icarus tests alone |
+
+The tools are ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
+Python 3 with pytest, and matplotlib for the plot. The IHP SG13G2 kit is read
+from `$PDK_ROOT`.
+
+![out through wake-up and the step](doc/channel_tt.png)
+
+## Run times
+
+CPU time of one run of each bench at tt, single-threaded ngspice, schematic
+netlists, as printed by `/usr/bin/time` around `signoff sim ... --corner tt
+--samples 0`:
+
+| Bench | CPU time |
+|---|---|
+| channel | 18.0 min (1078 s) |
+| pd | 66 s |
+| stability | 21 s |
+| noise | 14 s |
+| atten | 4.6 s |
+| startup | 4.0 s |
+
+`signoff run signoff/audiodac.toml` took 35.5 minutes of wall time on 8 cores
+(220 minutes of CPU), most of it in the twelve channel runs (four corners and
+eight mismatch seeds), which the tool runs eight at a time. This is above the
+30 minute target. The Icarus and Python tests take seconds.
