@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl logic-test model-test channel noise-contributions signoff test clean
+.PHONY: all rtl logic-test model-test channel noise-contributions signoff test clean python-plot python-test
 
 all: rtl
 
@@ -32,8 +32,15 @@ logic-test: $(RTL)
 	done
 	@echo "logic: $$(cat build/logic/*.log | grep -c '^pass ') passed, $$(cat build/logic/*.log | grep -c '^FAIL ') failed"
 
+# python packages, from the registry where missing
+python-test:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+
+python-plot:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
 # measurement code against known answers
-model-test:
+model-test: python-test
 	$(PYTHON) -m pytest -q tests/model
 
 # in-band noise by block at one corner, switch held high and low
@@ -44,8 +51,8 @@ noise-contributions:
 	$(PYTHON) model/noise_contributions.py build/signoff/audiodac.sim.noise/spec/noise/$(NOISE_CORNER)/noise_low.txt xlow
 
 # whole channel at typical, plot of out through wake-up and the step
-channel: rtl
-	$(SIGNOFF) sim signoff/audiodac.toml channel --corner tt
+channel: rtl python-plot
+	$(SIGNOFF) sim signoff/audiodac.toml channel --corner tt --samples 0
 	$(PYTHON) tools/plot_channel.py build/signoff/audiodac.sim.channel/spec/channel/tt/channel_out.txt doc/channel_tt.png
 
 # every configuration, whole; the verdict is the last line of each

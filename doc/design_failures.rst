@@ -58,8 +58,28 @@ delay chain with 4.15 um of gate against 2.5 um for the NAND. After the gates
 were matched, the skew still moved from -106 to +46 ps across the corners,
 because the break-before-make chain sat in each make path. The switch now
 opens on every clock edge and both make edges start from one phase edge, so
-the chain left the skew path. The remaining skew is -23 ps at ss_hot (see
-signoff/pending).
+the chain left the skew path. Three sizings of that switch were run in its
+block bench at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Skew (ps) tt, ss_hot, ff_cold, ss_cold
+   * - 1
+     - rppd delay l = 38 um, pb 6 um, ng pull-up 16 um, na stack 3 um
+     - +78, +112.8, +58, +97.6
+   * - 2
+     - l = 25 um, pb 8 um, ng pull-up 13 um, na stack 2.5 um
+     - +16.4, +17.6, +13.3, +27.6
+   * - 3 (kept)
+     - l = 19 um, na stack 2.2 um
+     - -10.6, -23.0, -7.0, +0.5
+
+Narrowing the na stack slowed the N path by more than estimated, because ng
+also slowed through its slower input edge. The skew at ss_hot stays open in
+signoff/pending.
 
 Break-before-make gap at the slow corners
 -----------------------------------------

@@ -29,10 +29,12 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - A difference between rising and falling edge delays at sw gives
        second-harmonic distortion (20 ps for -90 dBc).
      - blocks sndr
-     - data is retimed at 3.3 V by a flip-flop right before mirrored P and N
-       drivers.
-     - ``benches/blocks/dac_switch.sp`` prints ``skew_ps``; the model's SNDR
-       row is not built yet
+     - data is retimed at 3.3 V by a flip-flop on the falling edge of
+       dac_clk. The switch opens on that edge and both make edges start from
+       one phase edge, so the break-before-make delay is outside the skew.
+     - ``benches/blocks/dac_switch.sp`` prints ``skew_ps``: -10.6 ps at tt,
+       -23.0 ps at ss_hot (open, see signoff/pending); the model's SNDR row is
+       not built yet
    * - DR-3
      - When the bias starts, OA2's output stage could push a few hundred uA
        into the closed clamp and the vcm source.
@@ -45,7 +47,8 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        first budgeted.
      - wake_pop margin
      - Input pairs are sized for 0.6 mV (OA1) and 0.8 mV sigma.
-     - channel bench ``pop_mv`` with 8 mismatch samples
+     - channel bench ``pop_mv`` with 8 mismatch samples: 3.5 to 11.1 mV at
+       tt (``signoff run``)
    * - DR-5
      - With data toggling in power-down, the data shifter and switch drivers
        draw current from avdd.
@@ -58,7 +61,8 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        alone takes most of the 5 mV step allowance.
      - step margin
      - Units are 2 um wide and the switch Ron is 60 Ohm or less.
-     - channel bench ``step_v`` at every corner and with 8 mismatch samples
+     - channel bench ``step_v`` at every corner and with 8 mismatch samples:
+       0.5003 to 0.5021 V at tt (``signoff run``)
    * - DR-7
      - If the host stops clk and then drops enable, a synchronised enable
        would leave the channel running with its output unclamped.
@@ -77,7 +81,9 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - noise margin
      - Op-amp noise is budgeted at 125 C and the 2 um units halve the
        resistor flicker power.
-     - noise bench at ss_hot
+     - noise bench at ss_hot, 22.5 uVrms; ``make noise-contributions`` gives
+       17.4 uVrms from the resistors' thermal noise, 11.5 from OA1, 5.9 from
+       OA2, 5.7 from OA3 and 2.1 from resistor flicker noise
    * - DR-10
      - An extra comb register would delay the CIC step by 128 clocks and
        move the step mean by 19 to 30 mV.

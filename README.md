@@ -80,7 +80,7 @@ gained a 300 us transient fallback for their operating point.
 | Logic bench, reset test row, flow slack | | not built | | | | |
 
 The in-band noise by block, from `make noise-contributions` (schematic,
-ss_hot, switch held either way), is 17.4 uVrms from the resistors' thermal
+ss_hot, where both held copies ended with the switch on the vrefn side), is 17.4 uVrms from the resistors' thermal
 noise, 11.5 from OA1, 5.9 from OA2, 5.7 from OA3 and 2.1 from the resistors'
 flicker noise, 22.5 uVrms in all. At tt the same run gives 14.6, 9.1, 4.6,
 4.5 and 2.1, 18.5 uVrms in all.
@@ -122,7 +122,7 @@ from `$PDK_ROOT`.
 ## Run times
 
 CPU time of one run of each bench at tt, single-threaded ngspice, schematic
-netlists, as printed by `/usr/bin/time` around `signoff sim ... --corner tt
+netlists, as printed by `time` around `signoff sim ... --corner tt
 --samples 0`:
 
 | Bench | CPU time |
@@ -136,5 +136,7 @@ netlists, as printed by `/usr/bin/time` around `signoff sim ... --corner tt
 
 `signoff run signoff/audiodac.toml` took 35.5 minutes of wall time on 8 cores
 (220 minutes of CPU), most of it in the twelve channel runs (four corners and
-eight mismatch seeds), which the tool runs eight at a time. This is above the
-30 minute target. The Icarus and Python tests take seconds.
+eight mismatch seeds), which the tool runs eight at a time. The whole CI run,
+`.ci/run` on a clean clone with an empty HOME on 8 cores, took 2139 s
+(35.7 minutes). This is above the 30 minute target. The Icarus and Python
+tests take seconds.
