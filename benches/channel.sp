@@ -24,12 +24,14 @@ abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d
 xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
 
 * XSPICE bridges would otherwise cut trtol to 1 and triple the run time.
-.options xtrtol=7 reltol=1e-3
+* Trapezoidal integration takes a quarter fewer time points here than gear.
+.options xtrtol=7 reltol=1e-3 method=trap
 
 .control
 set num_threads=1
 save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
-tran 20n 200u
+* The step mean ends 100 us after the strobe at 93.2 us.
+tran 20n 194u
 
 * edges
 let half = v(dvdd)[0] / 2

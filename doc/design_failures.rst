@@ -120,3 +120,64 @@ The first whole-channel run had not finished after 25 minutes. The XSPICE
 bridges cut trtol to 1, and the 5 ns maximum step and a relative tolerance
 of 1e-4 added more time points. The channel deck sets xtrtol to 7 and reltol
 to 1e-3 and leaves the maximum step free.
+
+With twelve channel runs, CI then took 35.7 minutes against its 30 minute
+target. At tt one run took 1042 s of ngspice time, with 183,000 accepted and
+55,000 rejected time points, most of them on the two clock edges of each
+cycle. The deck now integrates with the trapezoidal rule and stops at 194 us,
+and the same run takes about 768 s. At tt the figures of the three runs were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, reltol
+     - step_v (V)
+     - pop_mv
+     - t_wake_us
+   * - gear, 1e-3 (before)
+     - 0.50120
+     - 4.59
+     - 34.38
+   * - trap, 1e-3 (kept)
+     - 0.50154
+     - 4.30
+     - 34.74
+   * - trap, 1e-4 (reference)
+     - 0.50128
+     - 4.53
+     - 34.39
+
+The kept setting is within 0.3 mV of the reference in step and pop.
+
+Retiming flop state in the held benches
+---------------------------------------
+The noise bench's two copies, one with data held high and one held low, gave
+the same output voltage at ss_hot and ff_cold, so both noise figures there are
+for one switch state. With the clock stopped the flop is bistable, and ngspice
+decides it in gmin stepping, which does not keep a nodeset. Three ways to set
+the state were run in the noise and attenuation benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1 (kept)
+     - nodesets on the flop's master and slave nodes
+     - states reached at tt and ss_cold, one state at ss_hot and ff_cold
+   * - 2
+     - clk_b behind an rc, operating point by a transient with the supplies
+       ramped over 50 us (optran 0 0 0 100n 300u 50u)
+     - states reached at ss_hot, transient operating point fails at ff_cold
+       (timestep too small)
+   * - 3
+     - clk_b from a source that follows avdd only above 1.5 V, operating
+       point by source stepping alone (optran 1 0 1 100n 300u 0)
+     - states reached at tt and ss_hot in both benches. Source stepping
+       fails in the noise bench at ff_cold, and the attenuation bench misses
+       the state at ss_cold. With the threshold at 2 V both benches failed
+       at ff_cold.
+
+Where both states were reached the two noise figures differ by under 0.1 %.
+The item stays open in signoff/pending.

@@ -47,7 +47,7 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        first budgeted.
      - wake_pop margin
      - Input pairs are sized for 0.6 mV (OA1) and 0.8 mV sigma.
-     - channel bench ``pop_mv`` with 8 mismatch samples: 3.5 to 11.1 mV at
+     - channel bench ``pop_mv`` with 8 mismatch samples: 3.5 to 10.9 mV at
        tt (``signoff run``)
    * - DR-5
      - With data toggling in power-down, the data shifter and switch drivers
@@ -62,7 +62,7 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - step margin
      - Units are 2 um wide and the switch Ron is 60 Ohm or less.
      - channel bench ``step_v`` at every corner and with 8 mismatch samples:
-       0.5003 to 0.5021 V at tt (``signoff run``)
+       0.5006 to 0.5023 V at tt (``signoff run``)
    * - DR-7
      - If the host stops clk and then drops enable, a synchronised enable
        would leave the channel running with its output unclamped.
