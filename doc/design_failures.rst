@@ -146,8 +146,14 @@ and the same run takes about 768 s. At tt the figures of the three runs were:
      - 0.50128
      - 4.53
      - 34.39
+   * - trap, 2e-3 (not used, 558 s)
+     - 0.50108
+     - 4.53
+     - 34.38
 
-The kept setting is within 0.3 mV of the reference in step and pop.
+The kept setting is within 0.3 mV of the reference in step and pop. A
+relative tolerance of 2e-3 would save another quarter of the run time and
+stayed as close to the reference at tt, but it was run at tt only.
 
 Retiming flop state in the held benches
 ---------------------------------------

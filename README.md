@@ -140,3 +140,8 @@ four other channel runs shared the 8 cores.
 copy of the working tree, and its `signoff run` took 1541 s of it. Most of
 that is the twelve channel runs (four corners and eight mismatch seeds), which
 the tool runs eight at a time. The Icarus and Python tests take seconds.
+
+The whole CI run, `.ci/run` on a clean clone of the commit before this text
+with an empty HOME on 8 cores, took 1764 s (29.4 minutes), under the 30 minute
+target with little to spare. There eight channel runs side by side took about
+14.5 minutes each, against 12.8 minutes with five.
