@@ -24,7 +24,7 @@ abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d
 xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
 
 * XSPICE bridges would otherwise cut trtol to 1 and triple the run time.
-* Trapezoidal integration takes a quarter fewer time points here than gear.
+* Trapezoidal integration takes about a third fewer time points than gear.
 .options xtrtol=7 reltol=1e-3 method=trap
 
 .control

@@ -125,7 +125,9 @@ With twelve channel runs, CI then took 35.7 minutes against its 30 minute
 target. At tt one run took 1042 s of ngspice time, with 183,000 accepted and
 55,000 rejected time points, most of them on the two clock edges of each
 cycle. The deck now integrates with the trapezoidal rule and stops at 194 us,
-and the same run takes about 768 s. At tt the figures of the three runs were:
+and the same run takes about 768 s, with 126,000 accepted and 37,000 rejected
+points. Other simulations shared the 8 cores during both runs. At tt the
+figures of the runs were:
 
 .. list-table::
    :header-rows: 1
