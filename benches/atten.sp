@@ -1,6 +1,5 @@
 atten: switch node to output, switch held on the vrefp side
 
-.include $ROOT/circuits/filter_core.sp
 .include $ROOT/benches/held_channel.sp
 
 xhigh out held_channel data_level=1
@@ -11,7 +10,7 @@ set num_threads=1
 * When gmin and source stepping fail, ngspice falls back to a transient of
 * 10 us, which leaves the 44 kHz filter unsettled. This one runs 300 us.
 optran 1 1 1 100n 300u 0
-alter @v.xhigh.vvrefp[acmag] = 1
+alter @v.xhigh.xboard.xrefs.vvrefp[acmag] = 1
 ac lin 1 5.6448meg 5.6448meg
 let sw_to_out_db = db(v(xhigh.xcore.sw)) - db(v(out))
 print sw_to_out_db

@@ -1,8 +1,9 @@
 channel: whole channel from power-down, wake-up, mid-scale, half-scale step
 
-.include $ROOT/circuits/filter_core.sp
 .include $ROOT/circuits/audiodac.sp
 .include $ROOT/benches/board.sp
+
+xboard avdd dvdd vrefp vrefn vcm out board
 
 .param tclk=177.154195n
 
@@ -29,7 +30,7 @@ xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp a
 
 .control
 set num_threads=1
-save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
+save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(v.xboard.vavdd) i(v.xboard.vdvdd)
 * The step mean ends 100 us after the strobe at 93.2 us.
 tran 20n 194u
 
@@ -55,8 +56,8 @@ let t_wake_us = (t_last - t_enable) * 1e6
 let pop_mv = vecmax(deviation * awake) * 1e3
 
 * supply power at mid-scale
-meas tran i_avdd avg i(vavdd) from=$&t_settle_from to=$&t_step
-meas tran i_dvdd avg i(vdvdd) from=$&t_settle_from to=$&t_step
+meas tran i_avdd avg i(v.xboard.vavdd) from=$&t_settle_from to=$&t_step
+meas tran i_dvdd avg i(v.xboard.vdvdd) from=$&t_settle_from to=$&t_step
 let power_mw = -(i_avdd * v(avdd)[0] + i_dvdd * v(dvdd)[0]) * 1e3
 
 echo "t_wake_us = $&t_wake_us"

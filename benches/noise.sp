@@ -3,7 +3,6 @@ noise: in-band output noise with the switch held high, then low
 * about its own operating point. This is an estimate of the clocked circuit.
 * Two copies hold the two states.
 
-.include $ROOT/circuits/filter_core.sp
 .include $ROOT/benches/held_channel.sp
 
 xhigh out_high held_channel data_level=1

@@ -3,22 +3,12 @@ pd: power-down current with the logic clocked and enable low, then with dvdd abs
 * no logic supply and its avdd ramps up from zero, so its shifters must find
 * their safe states alone.
 
-.include $ROOT/circuits/filter_core.sp
 .include $ROOT/circuits/audiodac.sp
+.include $ROOT/benches/board.sp
 .param tclk=177.154195n
 
-* references and load, shared
-vvcm   vcm_s   0 {vdd/2}
-vvrefp vrefp_s 0 {vdd/2+1}
-vvrefn vrefn_s 0 {vdd/2-1}
-rvcm   vcm_s   vcm   10
-rvrefp vrefp_s vrefp 10
-rvrefn vrefn_s vrefn 10
-vload  load_s 0 {vdd/2}
-
 * copy with the logic powered
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vdd_logic}
+xboard avdd dvdd vrefp vrefn vcm out board
 vclk clk_s 0 pulse(0 {vdd_logic} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clk_s clk 50
 ven enable_s 0 0
@@ -31,21 +21,18 @@ abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d
 + [data dac_clk sw_en bias_en drive_en clamp sample_load stepped] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic} t_rise=100p t_fall=100p
 xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
-rload out load_s 10k
-cload out 0 100p
 
 * copy with dvdd absent, avdd ramped over 10 us; the unpowered logic holds its outputs at 0 V
 vavdd0 avdd0 0 pwl(0 0 10u {vdd})
 vdvdd0 dvdd0 0 0
-xdut0 avdd0 dvdd0 0 vrefp vrefn vcm out0 0 0 0 0 0 0 audiodac
-rload0 out0 load_s 10k
-cload0 out0 0 100p
+xrefs0 vrefp0 vrefn0 vcm0 out0 board_refs
+xdut0 avdd0 dvdd0 0 vrefp0 vrefn0 vcm0 out0 0 0 0 0 0 0 audiodac
 
 .control
 set num_threads=1
-save i(vavdd) i(vavdd0) v(xdut0.clamp_h) v(xdut0.bias_h) v(xdut0.en_h)
+save i(v.xboard.vavdd) i(vavdd0) v(xdut0.clamp_h) v(xdut0.bias_h) v(xdut0.en_h)
 tran 10n 40u 0 10n
-meas tran i_run avg i(vavdd) from=30u to=40u
+meas tran i_run avg i(v.xboard.vavdd) from=30u to=40u
 meas tran i_off avg i(vavdd0) from=30u to=40u
 let i_avdd_ua = -i_run * 1e6
 echo "i_avdd_ua = $&i_avdd_ua"

@@ -5,44 +5,31 @@ stability: loop gain of each op-amp inside the running filter
 * also open each op-amp's own Miller loop. Six copies run together, one
 * injection each (voltage, then current, for OA1 to OA3).
 
+.include $ROOT/benches/board.sp
+.include $ROOT/circuits/opamp.sp
+.include $ROOT/circuits/res_array.sp
+.include $ROOT/circuits/cap_array.sp
+
 .param va1=0 ia1=0 va2=0 ia2=0 va3=0 ia3=0
 
 * Every copy has its own supplies, references and load. Shared ones would carry
 * one copy's injection into the others.
 .subckt probed_filter va1=0 ia1=0 va2=0 ia2=0 va3=0 ia3=0
 
-* board
-vavdd avdd 0 {vdd}
-vvcm   vcm_s   0 {vdd/2}
-vvrefp vrefp_s 0 {vdd/2+1}
-vvrefn vrefn_s 0 {vdd/2-1}
-rvcm   vcm_s   vcm   10
-rvrefp vrefp_s vrefp 10
-rvrefn vrefn_s vrefn 10
-vload  load_s 0 {vdd/2}
-rload  out load_s 10k
-cload  out 0 100p
+xboard avdd dvdd vrefp vrefn vcm out board
 vvss vss 0 0
 
 * running state, switch held on the vrefp side
-ven    en    vss {vdd}
-venb   en_b  vss 0
-vdata  data  vss {vdd}
-vdatab data_b vss 0
-vclk   clk   vss 0
-vclkb  clk_b vss {vdd}
-vclamp  clamp   vss 0
-vclampb clamp_b vss {vdd}
+xstate data data_b clk clk_b en en_b clamp clamp_b running_state data_level=1
 
 xbias en en_b ib1 io1 ib2 io2 ib3 io3 avdd vss bias
 xsw data data_b clk clk_b en en_b vrefp vrefn sw avdd vss dac_switch
 xoa1 vcm i1 v1 ib1 io1 en en_b en en_b avdd vss opamp
-xoa2 vcm i2 v2 ib2 io2 en en_b en en_b avdd vss opamp
+xoa2 vcm i2 out ib2 io2 en en_b en en_b avdd vss opamp
 xoa3 vcm i3 v3 ib3 io3 en en_b en en_b avdd vss opamp
-xres sw x1 v1 x2 v2 x3 v3 vss res_array
-xcap x1 v1 x2 v2 cap_array
-xclamp clamp clamp_b out vcm x1 v1 x2 v2 avdd vss clamp
-rw_out v2 out 1
+xres sw x1 v1 x2 out x3 v3 vss res_array
+xcap x1 v1 x2 out cap_array
+xclamp clamp clamp_b out vcm x1 v1 x2 out avdd vss clamp
 
 * probes, op-amp side first
 vz1 i1 x1 dc 0 ac {va1}
@@ -56,7 +43,7 @@ iz3 vss x3 dc 0 ac {ia3}
 cw_sw sw vss 50f
 cw_x1 x1 vss 50f
 cw_x2 x2 vss 50f
-cw_v2 v2 vss 50f
+cw_out out vss 50f
 cw_v1 v1 vss 10f
 cw_x3 x3 vss 10f
 cw_v3 v3 vss 10f

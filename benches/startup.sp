@@ -2,6 +2,8 @@ startup: bias start-up from the enable edge
 * The bias runs from its own supply source so that its reference branches
 * can be read apart from the op-amps that load its outputs.
 
+.include $ROOT/circuits/opamp.sp
+
 vavdd  avdd  0 {vdd}
 vabias avdd_bias 0 {vdd}
 vdvdd  dvdd  0 {vdd_logic}

@@ -23,10 +23,10 @@ xbias bias_h bias_hb ib1 io1 ib2 io2 ib3 io3 avdd vss bias
 
 * filter
 xcore data_h data_hb clk_h clk_hb en_h en_hb bias_h bias_hb drive_h drive_hb
-+ vrefp vrefn vcm ib1 io1 ib2 io2 ib3 io3 x1 v1 x2 v2 out avdd vss filter_core
++ vrefp vrefn vcm ib1 io1 ib2 io2 ib3 io3 x1 v1 x2 out avdd vss filter_core
 
 * wake-up clamp
-xclamp clamp_h clamp_hb out vcm x1 v1 x2 v2 avdd vss clamp
+xclamp clamp_h clamp_hb out vcm x1 v1 x2 out avdd vss clamp
 
 * estimated wire loads
 cw_data_d  data_d    vss 10f
