@@ -11,9 +11,20 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl logic-test model-test channel noise-contributions signoff test clean python-plot python-test
+.PHONY: all rtl layout crossings logic-test model-test channel noise-contributions signoff test clean python-plot python-test
 
-all: rtl
+all: rtl layout
+
+# drawn core and switch, from the kit's pcells
+KLAYOUT  ?= klayout
+LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter layout/filter_core.py layout/dac_switch.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard circuits/*.sp)
+	mkdir -p $(dir $@)
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)
@@ -56,12 +67,18 @@ channel: rtl python-plot
 	$(PYTHON) tools/plot_channel.py build/signoff/audiodac.sim.channel/spec/channel/tt/channel_out.txt doc/channel_tt.png
 
 # every configuration, whole; the verdict is the last line of each
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 test: logic-test model-test signoff
+
+# every bench at the corner crossings, outside CI
+crossings: rtl layout
+	mkdir -p build/crossings
+	benches=$$($(PYTHON) tools/crossings.py build/crossings/crossings.toml) && \
+	$(SIGNOFF) sim build/crossings/crossings.toml $$benches --samples 0 --out build/crossings/run
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-audiodac logic in d_cosim, wake-up outputs through the kit buffers
+wake_sequence: enable to bias_en, sw_en, drive_en and clamp release, logic in d_cosim through the kit buffers
 
 .param tclk=177.154195n
 
