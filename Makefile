@@ -11,9 +11,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl layout crossings logic-test model-test channel noise-contributions signoff test clean python-plot python-test
+.PHONY: all rtl layout extracted crossings logic-test model-test channel noise-contributions signoff test clean python-plot python-test
 
-all: rtl layout
+all: rtl layout extracted
 
 # drawn core and switch, from the kit's pcells
 KLAYOUT  ?= klayout
@@ -21,6 +21,14 @@ LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter layout/filter_core.py layout/dac_switch.py,$(wildcard layout/*.py)))
 
 layout: $(LAYOUTS)
+
+# Magic writes one device a finger, which slows every bench several times, so
+# the benches simulate its netlist with the fingers merged back into devices.
+extracted: build/extracted/filter_core_merged.spice
+
+build/extracted/filter_core_merged.spice: build/layout/filter_core.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/filter_core.toml filter_core -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/filter_core.spice $@
 
 build/layout/%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard circuits/*.sp)
 	mkdir -p $(dir $@)
@@ -52,7 +60,7 @@ python-plot:
 
 # measurement code against known answers
 model-test: python-test
-	$(PYTHON) -m pytest -q tests/model
+	$(PYTHON) -m pytest -q tests/model tests/tools
 
 # in-band noise by block at one corner, switch held high and low
 NOISE_CORNER ?= ss_hot
@@ -67,7 +75,7 @@ channel: rtl python-plot
 	$(PYTHON) tools/plot_channel.py build/signoff/audiodac.sim.channel/spec/channel/tt/channel_out.txt doc/channel_tt.png
 
 # every configuration, whole; the verdict is the last line of each
-signoff: rtl layout
+signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

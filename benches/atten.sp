@@ -3,7 +3,7 @@ atten: switch node to output, switch held on the vrefp side
 .include $ROOT/benches/held_channel.sp
 
 xhigh out held_channel data_level=1
-.nodeset v(xhigh.xcore.xsw.m1)={vdd} v(xhigh.xcore.xsw.d)={vdd}
+.nodeset v(xhigh.xcore.xsw_m1)={vdd} v(xhigh.xcore.xsw_d)={vdd}
 
 .control
 set num_threads=1

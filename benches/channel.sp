@@ -13,7 +13,7 @@ rclk clk_s clk 50
 ven enable_s 0 pwl(0 0 2u 0 2.001u {vdd_logic})
 ren enable_s enable 50
 
-* logic with its sample source, code step right after the first strobe from 82 us
+* logic with its sample source, code step right after the first strobe from 60 us
 abridge_in [clk enable] [clk_d enable_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd_logic} in_high={0.5*vdd_logic} rise_delay=10p fall_delay=10p
 alogic [clk_d enable_d] [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d stepped_d] logic
@@ -24,15 +24,18 @@ abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d
 
 xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
 
-* XSPICE bridges would otherwise cut trtol to 1 and triple the run time.
-* Trapezoidal integration takes about a third fewer time points than gear.
-.options xtrtol=7 reltol=1e-3 method=trap
+* XSPICE bridges would otherwise cut trtol to 1 and triple the run time, and a
+* trtol of 14 takes about a fifth less time than the default 7. Trapezoidal
+* integration takes about a third fewer points than gear. rshunt ties the nodes
+* that power-down leaves floating, without which the operating point fails at
+* ss_cold.
+.options xtrtol=14 reltol=1e-3 method=trap rshunt=1e12
 
 .control
 set num_threads=1
 save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(v.xboard.vavdd) i(v.xboard.vdvdd)
-* The step mean ends 100 us after the strobe at 93.2 us.
-tran 20n 194u
+* The step mean ends 100 us after the strobe at 70.5 us.
+tran 20n 171u
 
 * edges
 let half = v(dvdd)[0] / 2
@@ -54,6 +57,13 @@ let outside = (deviation gt 1m) * awake
 let t_last = vecmax(time * outside)
 let t_wake_us = (t_last - t_enable) * 1e6
 let pop_mv = vecmax(deviation * awake) * 1e3
+
+* A wake-up still running in the settled-value window would make every figure
+* wrong, so the run stops there with an error instead of printing them.
+if t_last gt t_settle_from
+  echo "error: wake-up not over at $&t_settle_from s, last 1 mV excursion at $&t_last s"
+  let wake_unsettled = no_such_vector
+end
 
 * supply power at mid-scale
 meas tran i_avdd avg i(v.xboard.vavdd) from=$&t_settle_from to=$&t_step

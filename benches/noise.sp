@@ -15,9 +15,10 @@ rnoise_in nin 0 1k
 * The retiming flop holds its state with the clock stopped, so the state is
 * given as a hint to the operating point search. The hint does not always
 * hold: where stepping or the transient fallback decides the flop, both copies
-* can end in one state, which out_high_v and out_low_v show.
-.nodeset v(xhigh.xcore.xsw.m1)={vdd} v(xhigh.xcore.xsw.d)={vdd}
-.nodeset v(xlow.xcore.xsw.m1)=0 v(xlow.xcore.xsw.d)=0
+* can end in one state, which out_high_v and out_low_v show. The node names
+* are the extracted core's, where the switch's m1 is xsw_m1.
+.nodeset v(xhigh.xcore.xsw_m1)={vdd} v(xhigh.xcore.xsw_d)={vdd}
+.nodeset v(xlow.xcore.xsw_m1)=0 v(xlow.xcore.xsw_d)=0
 
 .control
 set num_threads=1

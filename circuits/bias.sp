@@ -9,13 +9,21 @@ xmna  nb nb vss vss sg13_hv_nmos w=10u l=4u ng=2                 $ reference dio
 xmnb  pg nb nr vss sg13_hv_nmos w=10u l=4u ng=2 m=4
 xr    nr vss vss rppd w=2u l=100u                                $ sets 10u at tt
 
-* outputs, mirrors of the diode
-xo1   ib1 nb vss vss sg13_hv_nmos w=10u l=4u ng=2
-xo2   io1 nb vss vss sg13_hv_nmos w=10u l=4u ng=2
-xo3   ib2 nb vss vss sg13_hv_nmos w=10u l=4u ng=2
-xo4   io2 nb vss vss sg13_hv_nmos w=10u l=4u ng=2 m=4            $ 40u for the output op-amp
-xo5   ib3 nb vss vss sg13_hv_nmos w=10u l=4u ng=2
-xo6   io3 nb vss vss sg13_hv_nmos w=10u l=4u ng=2
+* outputs, mirrors of the diode through the soft start
+xo1   ib1 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
+xo2   io1 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
+xo3   ib2 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
+xo4   io2 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2 m=4            $ 40u for the output op-amp
+xo5   ib3 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
+xo6   io3 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
+
+* soft start
+* The outputs mirror nb through an RC of about 0.5 us. Without it the start-up kick steps every
+* op-amp tail in nanoseconds, and the input pairs' gate capacitance throws that step into vcm and
+* the clamped output.
+xrss  nb nbo vss rppd w=2u l=480u                               $ about 62k
+xcss  nbo vss cap_cmim w=72u l=72u                              $ about 7.8 pF, under the 8 pF cap_cmim limit
+xpdo  nbo en_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * start-up
 * a weak pull-up holds st high until the reference current pulls it down,

@@ -1,8 +1,8 @@
-* cap_array: C1 and C2 of 25 cap_cmim units each
+* cap_array: C1 and C2 of 25 cap_cmim units each, and the lead capacitor of oa3
 * unit 36.5u square, about 2.0 pF; top plate (PLUS) on the op-amp output side
 * bottom plates face the virtual grounds x1 and x2, where their substrate parasitic does no harm
 
-.subckt cap_array x1 v1 x2 v2
+.subckt cap_array x1 v1 x2 v2 x3 v3
 
 * c1 v1 to x1
 xc1_01 v1 x1 cap_cmim w=36.5u l=36.5u
@@ -57,5 +57,10 @@ xc2_22 v2 x2 cap_cmim w=36.5u l=36.5u
 xc2_23 v2 x2 cap_cmim w=36.5u l=36.5u
 xc2_24 v2 x2 cap_cmim w=36.5u l=36.5u
 xc2_25 v2 x2 cap_cmim w=36.5u l=36.5u
+
+* oa3 lead, across r6
+* It cancels most of the pole that R5 || R6 makes with OA3's input capacitance. A larger
+* value shifts the filter's own poles and raises the in-band noise.
+xc3 v3 x3 cap_cmim w=35u l=35u                                  $ about 1.9 pF
 
 .ends cap_array

@@ -55,10 +55,11 @@ xmpa3 pa ph avdd avdd sg13_hv_pmos w=2u l=0.45u
 xmna3 pa ph pa2 vss sg13_hv_nmos w=3u l=0.45u           $ make input next to the output
 xmna1 pa2 d pa1 vss sg13_hv_nmos w=3u l=0.45u
 xmna2 pa1 en vss vss sg13_hv_nmos w=3u l=0.45u
-xmpb pb pa avdd avdd sg13_hv_pmos w=8u l=0.45u          $ matches the ng pull-up
-xmnb pb pa vss  vss  sg13_hv_nmos w=3u l=0.45u
-xmpg pg pb avdd avdd sg13_hv_pmos w=10u l=0.45u         $ break edge
-xmng pg pb vss  vss  sg13_hv_nmos w=20u l=0.45u          $ make edge into the p switch gate
+* Each driver pair has one finger count, so that its pmos sits over its nmos in the layout.
+xmpb pb pa avdd avdd sg13_hv_pmos w=8u l=0.45u ng=4    $ matches the ng pull-up
+xmnb pb pa vss  vss  sg13_hv_nmos w=3u l=0.45u ng=4
+xmpg pg pb avdd avdd sg13_hv_pmos w=10u l=0.45u ng=8   $ break edge
+xmng pg pb vss  vss  sg13_hv_nmos w=20u l=0.45u ng=8   $ make edge into the p switch gate
 
 * n side, on when d is low and en and ph are high
 * The p side has one stage more. Its pb pull-up is matched by the ng pull-up and its pg
@@ -67,33 +68,14 @@ xmng pg pb vss  vss  sg13_hv_nmos w=20u l=0.45u          $ make edge into the p 
 xmpn1 na db avdd avdd sg13_hv_pmos w=2u l=0.45u        $ break edge only
 xmpn2 na en avdd avdd sg13_hv_pmos w=2u l=0.45u
 xmpn3 na ph avdd avdd sg13_hv_pmos w=2u l=0.45u
-xmnn3 na ph na2 vss sg13_hv_nmos w=2.2u l=0.45u         $ slower than pa by the pg pull-down
-xmnn1 na2 db na1 vss sg13_hv_nmos w=2.2u l=0.45u
-xmnn2 na1 en vss vss sg13_hv_nmos w=2.2u l=0.45u
-xmpng ng na avdd avdd sg13_hv_pmos w=13u l=0.45u         $ make edge, matches the pb pull-up
-xmnng ng na vss  vss  sg13_hv_nmos w=6u l=0.45u         $ break edge
+xmnn3 na ph na2 vss sg13_hv_nmos w=2.6u l=0.45u       $ slower than pa by the pg pull-down, set on the extracted cell
+xmnn1 na2 db na1 vss sg13_hv_nmos w=2.6u l=0.45u
+xmnn2 na1 en vss vss sg13_hv_nmos w=2.6u l=0.45u
+xmpng ng na avdd avdd sg13_hv_pmos w=13u l=0.45u ng=4  $ make edge, matches the pb pull-up
+xmnng ng na vss  vss  sg13_hv_nmos w=6u l=0.45u ng=4   $ break edge
 
 * switches
 xmsp sw pg vrefp avdd sg13_hv_pmos w=220u l=0.45u ng=20 $ ron 49 ohm at ss_hot
 xmsn sw ng vrefn vss  sg13_hv_nmos w=72u l=0.45u ng=8   $ ron 38 ohm at ss_hot
-
-* estimated wire loads
-cw_ck ck vss 10f
-cw_ckn ckn vss 10f
-cw_m1 m1 vss 10f
-cw_m2 m2 vss 10f
-cw_s1 s1 vss 10f
-cw_d d vss 10f
-cw_db db vss 10f
-cw_gr gr vss 10f
-cw_rc rc vss 10f
-cw_rcb rcb vss 10f
-cw_dlb dlb vss 10f
-cw_ph ph vss 10f
-cw_pa pa vss 10f
-cw_pb pb vss 10f
-cw_pg pg vss 10f
-cw_na na vss 10f
-cw_ng ng vss 10f
 
 .ends dac_switch

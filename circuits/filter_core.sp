@@ -23,15 +23,6 @@ xoa3 vcm x3 v3 ib3 io3 bias_en bias_en_b bias_en bias_en_b avdd vss opamp
 
 * passives
 xres sw x1 v1 x2 out x3 v3 vss res_array
-xcap x1 v1 x2 out cap_array
-
-* estimated wire loads
-cw_sw sw vss 50f
-cw_x1 x1 vss 50f
-cw_x2 x2 vss 50f
-cw_out out vss 50f
-cw_v1 v1 vss 10f
-cw_x3 x3 vss 10f
-cw_v3 v3 vss 10f
+xcap x1 v1 x2 out x3 v3 cap_array
 
 .ends filter_core

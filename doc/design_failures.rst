@@ -189,3 +189,69 @@ the state were run in the noise and attenuation benches:
 
 Where both states were reached the two noise figures differ by under 0.1 %.
 The item stays open in signoff/pending.
+
+Skew of the drawn switch
+------------------------
+The first extracted dac_switch gave -22.7, -35.1, -16.7 and -18.2 ps of edge
+skew at tt, ss_hot, ff_cold and ss_cold, against -10.6 to +0.5 ps on the
+schematic with its estimated wire loads. The drawn wiring is not the uniform
+10 fF of the estimates (pg 31 fF, ng 13 fF, pa and na about 10 fF each), and
+it slowed the n-side make path against the p side. Four sizings of the n-side
+make stack were run on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Skew (ps) tt, ss_hot, ff_cold, ss_cold
+   * - 1
+     - n stack 2.2 to 3.0 um
+     - +29.1, +43.7, +23.3, +34.3
+   * - 2
+     - n stack 2.55 um
+     - +4.3, +6.0, +4.2, +8.6
+   * - 3
+     - n stack 2.5 um
+     - +0.4, +0.7, +1.2, +5.1
+   * - 4
+     - channel tracks reordered (below), n stack 2.5 um
+     - -7.2, -15.1, -4.2, -3.4
+   * - 5 (kept)
+     - reordered tracks, n stack 2.6 um
+     - -0.4, -4.3, +0.7, +3.2
+
+Data-dependent gap in the drawn switch
+--------------------------------------
+With slow devices at 125 C and fast passives the drawn switch's skew went to
++12.4 ps, and ph rose 24 ps later on rising edges than on falling ones. The d
+and db tracks ran beside rcb, dlb and ph, and db switches while rc still ramps
+slowly through the next inverter's threshold, so the coupled step moved rcb by
+the data. With those coupling capacitors deleted from a copy of the extracted
+netlist the difference fell to 3 ps. The delay-chain tracks now run at the
+bottom of the channel, with the static en track between them and the data
+tracks, and the same crossing gives -4.5 ps.
+
+First DRC runs of the drawn cells
+---------------------------------
+The first op-amp cell failed NW.e1 (the n-tap had less than 0.62 um of NWell
+under thick oxide), LU.a (p+ of 20 um fingers more than 20 um from an n-tie),
+NBL.b (nBuLay of neighbouring taps too close), V2.c1 and M3.c1 (via arrays past
+the ends of wide trunks) and had off-grid shapes. The tap was inset by 0.7 um
+with the well starting 0.7 um below it, PMOS fingers taller than 14 um got a
+second n-tap, trunk ends were extended by half their width plus 0.15 um, and
+every shape is snapped to 5 nm. A single 81.6 um square Cc failed MIM.g, which
+limits one MIM device to 5625 um2, so Cc is four 65 um units. A dummy's
+TopMetal1 bridge in cap_array ended 0.56 um short of the next plate (TM1.b)
+and now overlaps it. The first dac_switch failed NW.e1 and TGO.a, fixed by a
+full-width NWell strip around its n-tap and a p-tap moved up by 0.15 um.
+
+Extracted core run time
+-----------------------
+Magic writes one device for each finger, 1688 in the drawn core against 205
+in the schematic, and the noise bench took 8 minutes 16 seconds of CPU on that
+netlist against 22 seconds on the schematic. The benches now simulate the
+extraction with the fingers of each device merged back into one instance of
+the summed width (``tools/merge_fingers.py``, ``make extracted``), which keeps
+every wiring capacitor. The noise bench at tt then takes 29 seconds and gives
+15.95 uVrms, against 15.92 on the unmerged netlist.

@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who had
 no part in it, and a second set of cases came later from reading the plan and
-the specification. Each case below held for the plan. The table gives the
+the specification. A third set (DR-16 to DR-20) came from a review of the
+drawn core, the model and the CI budget against the first landing. Each case below held for the plan. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures named in the last column are printed by the
 benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
@@ -123,9 +124,11 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - Edge skew is measured only at nominal corners, while mismatch between
        the two break-before-make gaps can move SNDR below 82 dB unseen.
      - blocks sndr
-     - The dac_switch skew bench is to run with the fixed mismatch seeds at
-       each corner and give the model the largest skew.
-     - not built yet, listed in signoff/pending
+     - A row of the project's own bounds the skew of the drawn switch at
+       15 ps with 8 fixed mismatch seeds at every corner. The model is to
+       take the larger of its corner's skew and that bound.
+     - rows ``skew`` and ``skew_mismatch`` (``benches/skew.sp``); the model
+       is not built yet
    * - DR-15
      - One bias pin per op-amp fixes the tail-to-output ratio, so OA2 at
        400 uA output current would also get 160 uA of tail and too much
@@ -134,3 +137,43 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - The op-amp has separate tail (ibias) and output-stage (iout) bias
        inputs, carried through bias and filter_core.
      - stability bench, all three loops
+   * - DR-16
+     - The stability rows came from a schematic copy of the filter, so they
+       would not see the drawn loops. OA3's margin of 46.4 deg at ff_cold is
+       set by R5 || R6 with the capacitance on x3, which the drawn array and
+       gate bus raise.
+     - blocks stability on the drawn core
+     - The stability bench cuts each loop in the netlist that sign-off
+       simulates, the extracted core once drawn, and a lead capacitor across
+       R6 cancels the pole at x3. The design target is 55 deg.
+     - ``benches/stability.py``, rows ``stability_oa1`` to ``stability_oa3``
+       at every corner
+   * - DR-17
+     - The switch's edge skew moves by about 5 ps per fF on pa and na, so a
+       skew taken on the schematic would not hold for the drawn switch.
+     - blocks sndr
+     - dac_switch is drawn as its own cell with its own layout, so every deck
+       that places it alone simulates its extraction, and the skew rows are
+       taken there.
+     - ``layout/dac_switch.py``; rows ``skew`` and ``skew_mismatch``
+   * - DR-18
+     - Twelve channel runs at 12.8 CPU minutes each leave no room in a
+       150 CPU minute budget for the drawn core, the faults and the later
+       model and flow.
+     - CI lands at all
+     - The code step follows the first strobe after 60 us, so a run stops at
+       171 us, and the extracted core is simulated with its fingers merged.
+     - CPU minutes per bench and of ``.ci/run`` in the README
+   * - DR-19
+     - filter_core had both v2 and out as ports, joined by a 1 Ohm resistor
+       that LVS refuses.
+     - blocks LVS
+     - out is OA2's output and the one port, and the clamp's v2 terminal
+       joins out in audiodac.
+     - LVS of filter_core (``signoff run signoff/filter_core.toml``)
+   * - DR-20
+     - A model that read the noise bench's spectrum would find it missing,
+       because benches share no results.
+     - blocks sndr and its fault
+     - The model bench runs its own .noise of the held channel.
+     - not built yet, listed in signoff/pending

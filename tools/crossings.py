@@ -64,6 +64,8 @@ def configuration(project, limits):
             "params": {"vdd_logic": vdd_logic},
         }))
 
+    if "vars" in project:
+        parts.append(table("[vars]", project["vars"]))
     parts.append(table("[library]", project["library"]))
     for cell in project.get("cell", []):
         parts.append(table("[[cell]]", cell))

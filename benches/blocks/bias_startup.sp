@@ -33,15 +33,10 @@ set num_threads=1
 tran 5n 30u
 let iref = i(vsb1)
 meas tran i_final avg iref from=28u to=30u
-let lo = 0.9*i_final
-let hi = 1.1*i_final
-meas tran t_lo when iref=lo cross=last
-meas tran t_hi when iref=hi cross=last
-let t_hi_ok = t_hi
-if t_hi_ok < 5u
-  let t_hi_ok = 5u
-end
-let t_start_us = (max(t_lo,t_hi_ok)-5u)*1e6
+* last time outside 10% of the final value, whether the start overshoots or not
+let outside = abs(iref - i_final) gt 0.1*abs(i_final)
+let t_last = vecmax(time * outside)
+let t_start_us = (t_last - 5u)*1e6
 echo "t_start_us = $&t_start_us"
 
 meas tran m_ib1 avg i(vsb1) from=28u to=30u

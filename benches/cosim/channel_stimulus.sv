@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module channel_stimulus #(
-    parameter longint STEP_TIME_NS = 82000
+    parameter longint STEP_TIME_NS = 60000
 ) (
     input  logic [1:0] control,
     output logic [7:0] channel

@@ -1,0 +1,879 @@
+# filter_core layout from the kit's SG13_dev pcells, at the sizes in circuits/*.sp
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/filter_core.py
+# from the project root writes build/layout/filter_core.gds. -rd cell=opamp (res_array,
+# cap_array) draws one sub-cell alone, -rd out=FILE names the GDS, and -rd png=FILE also
+# writes a picture of it.
+
+import os
+import re
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+
+CELL = globals().get("cell", "filter_core")
+OUT = globals().get("out", "build/layout/filter_core.gds")
+PNG = globals().get("png")
+
+# gds layer numbers of the kit
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {  # via between METALS[i] and METALS[i+1]: size, pitch, enclosure below, above
+    0: ("Via1", 0.19, 0.48, 0.05, 0.05),
+    1: ("Via2", 0.19, 0.48, 0.05, 0.05),
+    2: ("Via3", 0.19, 0.48, 0.05, 0.05),
+    3: ("Via4", 0.19, 0.48, 0.05, 0.05),
+    4: ("TopVia1", 0.42, 0.90, 0.10, 0.42),
+}
+POWER = ("avdd", "vss")
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
+
+
+def um(v):
+    # on the 5 nm grid
+    return int(round(v * 200)) * 5
+
+
+def snap(v):
+    return round(v * 200) / 200.0
+
+
+def box(c, layer, x0, y0, x1, y1):
+    c.shapes(LI[layer]).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+
+
+def label(c, layer, text, x, y):
+    c.shapes(LI[layer + ".text"]).insert(pya.Text(text, pya.Trans(um(x), um(y))))
+
+
+def via_array(c, name, size, pitch, x0, y0, x1, y1):
+    # centred array of cuts inside the box
+    nx = max(1, int((x1 - x0 - size) / pitch) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch) + 1)
+    cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = cx + (i - (nx - 1) / 2) * pitch
+            y = cy + (j - (ny - 1) / 2) * pitch
+            box(c, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(c, x0, y0, x1, y1, lo, hi):
+    # metal on every level from lo to hi over the box, cuts between
+    a, b = METALS.index(lo), METALS.index(hi)
+    for k in range(a, b + 1):
+        grow = 0.0 if METALS[k] != "TopMetal1" else max(0.0, (1.84 - min(x1 - x0, y1 - y0)) / 2)
+        box(c, METALS[k], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    for k in range(a, b):
+        name, size, pitch, enc_lo, enc_hi = VIAS[k]
+        e = max(enc_lo, enc_hi) if METALS[k + 1] != "TopMetal1" else 0.45
+        via_array(c, name, size, pitch, x0 + e, y0 + e, x1 - e, y1 - e)
+
+
+# netlists
+
+def parse_value(s):
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", s)
+    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
+    return float(m.group(1)) * scale[m.group(2).lower()[:1]]
+
+
+def read_netlist(path, subckts=None):
+    subckts = {} if subckts is None else subckts
+    lines = []
+    for raw in open(path):
+        raw = raw.split("$")[0].rstrip()
+        if not raw.strip() or raw.lstrip().startswith("*"):
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    cur = None
+    for line in lines:
+        tok = line.split()
+        key = tok[0].lower()
+        if key == ".include":
+            read_netlist(os.path.join(os.path.dirname(path), tok[1].strip("'\"")), subckts)
+        elif key == ".subckt":
+            cur = {"ports": tok[2:], "insts": []}
+            subckts[tok[1]] = cur
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and key.startswith("x"):
+            params = dict(t.split("=") for t in tok[1:] if "=" in t)
+            plain = [t for t in tok[1:] if "=" not in t]
+            cur["insts"].append({"name": tok[0].lower(), "nodes": plain[:-1], "model": plain[-1],
+                                 "params": params})
+    return subckts
+
+
+NET = read_netlist("circuits/filter_core.sp")
+
+
+def fmt(v):
+    return "%gu" % round(v * 1e6, 4)
+
+
+# device blocks: a pcell with its own wiring and tap. Its pins are Metal2 bars (net, x0, x1,
+# y0, y1) or Metal3 ends (layer Metal3), each with xs, the x of the Metal3 stub to its track.
+
+class Block:
+    def __init__(self, name, w, h):
+        self.cell = ly.create_cell(name)
+        self.w, self.h = w, h
+        self.pins = []
+        self.kind = None      # p or n for a transistor
+
+    def pin(self, net, x0, x1, y0, y1):
+        self.pins.append({"net": net, "x0": x0, "x1": x1, "y0": y0, "y1": y1, "side": "below"})
+
+
+def spread_stubs(b):
+    # one Metal3 stub a pin, at distinct x across the block
+    free = [p for p in sorted(b.pins, key=lambda p: p["y0"]) if "xs" not in p]
+    n = len(free)
+    for i, p in enumerate(free):
+        p["xs"] = round(b.w / 2 if n == 1 else 0.55 + i * (b.w - 1.1) / (n - 1), 2)
+    for p in b.pins:
+        assert p.get("layer") == "Metal3" or p["x0"] + 0.2 <= p["xs"] <= p["x1"] - 0.2, (b.cell.name, p)
+
+
+def mos_block(name, model, w, l, ng, d, g, s, bulk):
+    pmos = "pmos" in model
+    pc = ly.create_cell("pmosHV" if pmos else "nmosHV", "SG13_dev",
+                        {"w": fmt(w), "l": fmt(l), "ng": str(ng)})
+    bb = pc.bbox()
+    m1 = sorted([s_.bbox() for s_ in pc.shapes(LI["Metal1"]).each()], key=lambda b_: b_.left)
+    poly = sorted([s_.bbox() for s_ in pc.shapes(LI["GatPoly"]).each()], key=lambda b_: b_.left)
+    act = max([s_.bbox() for s_ in pc.shapes(LI["Activ"]).each()], key=lambda b_: b_.area())
+    assert len(m1) == ng + 1 and len(poly) == ng, (name, len(m1), len(poly))
+    wf = act.height() / 1000.0
+    xoff = 0.4 - bb.left / 1000.0
+    yd = 2.5 - act.bottom / 1000.0
+    width = max(xoff + bb.right / 1000.0 + 0.4, 3.2)
+    top_tap = pmos and wf > 14.0      # n-tie within 20 um of all p+ (LU.a)
+    height = 2.5 + wf + (3.0 if top_tap else 1.5)
+    b = Block(name, width, height)
+    b.kind = "p" if pmos else "n"
+    c = b.cell
+    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yd))))
+    X = lambda v: v / 1000.0 + xoff
+    Y = lambda v: v / 1000.0 + yd
+    ytop = 2.5 + wf
+    # tap under the device
+    tap = ly.create_cell("ntap1" if pmos else "ptap1", "SG13_dev", {"w": fmt((width - 1.4) * 1e-6), "l": "1u"})
+    for yt in ([0.0, ytop + 1.3] if top_tap else [0.0]):
+        c.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(0.7), um(yt))))
+        box(c, "Metal1", 0.7, yt + 0.25, width - 0.7, yt + 0.75)
+        via_array(c, "Via1", 0.19, 0.48, 0.75, yt + 0.3, width - 0.75, yt + 0.7)
+        box(c, "Metal2", 0.3, yt + 0.3, width - 0.3, yt + 0.7)
+        b.pin(bulk, 0.3, width - 0.3, yt + 0.3, yt + 0.7)
+    # source strips down to a Metal1 bus
+    box(c, "Metal1", 0.3, 1.4, width - 0.3, 1.9)
+    for k, r in enumerate(m1):
+        if k % 2 == 0:
+            box(c, "Metal1", X(r.left), 1.6, X(r.right), Y(r.bottom) + 0.1)
+    via_array(c, "Via1", 0.19, 0.48, 0.4, 1.45, width - 0.4, 1.85)
+    box(c, "Metal2", 0.3, 1.45, width - 0.3, 1.85)
+    b.pin(s, 0.3, width - 0.3, 1.45, 1.85)
+    # drain strips up to Metal2 in the middle of the fingers
+    ym = 2.5 + wf / 2
+    for k, r in enumerate(m1):
+        if k % 2 == 1:
+            xc = (X(r.left) + X(r.right)) / 2
+            box(c, "Metal1", xc - 0.145, ym - 0.2, xc + 0.145, ym + 0.2)
+            box(c, "Via1", xc - 0.095, ym - 0.095, xc + 0.095, ym + 0.095)
+    box(c, "Metal2", 0.3, ym - 0.2, width - 0.3, ym + 0.2)
+    b.pin(d, 0.3, width - 0.3, ym - 0.2, ym + 0.2)
+    # gate fingers joined by a poly bar above the fingers
+    px0, px1 = X(poly[0].left), X(poly[-1].right)
+    box(c, "GatPoly", px0, Y(poly[0].top) - 0.05, px1, ytop + 0.78)
+    via_array(c, "Cont", 0.16, 0.40, px0 + 0.07, ytop + 0.33, px1 - 0.07, ytop + 0.63)
+    box(c, "Metal1", min(px0, 0.3), ytop + 0.26, max(px1, width - 0.3), ytop + 0.70)
+    via_array(c, "Via1", 0.19, 0.48, 0.4, ytop + 0.30, width - 0.4, ytop + 0.66)
+    box(c, "Metal2", 0.3, ytop + 0.26, width - 0.3, ytop + 0.70)
+    b.pin(g, 0.3, width - 0.3, ytop + 0.26, ytop + 0.70)
+    # well and thick oxide over the whole block
+    if pmos:
+        box(c, "NWell", 0, -0.7, width, height)
+    box(c, "ThickGateOx", 0, -0.7, width, height)
+    spread_stubs(b)
+    return b
+
+
+def mos(inst, name=None, w=None, ng=None, dummy_net=None):
+    d, g, s, bulk = inst["nodes"]
+    p = inst["params"]
+    w = parse_value(p["w"]) if w is None else w
+    ng = int(p.get("ng", "1")) if ng is None else ng
+    if dummy_net:
+        d = g = s = bulk = dummy_net
+    return mos_block(name or inst["name"], inst["model"], w, parse_value(p["l"]), ng, d, g, s, bulk)
+
+
+def rppd_block(name, w, l, bot, top, top_pin=True):
+    pc = ly.create_cell("rppd", "SG13_dev", {"w": fmt(w), "l": fmt(l), "b": "0"})
+    bb = pc.bbox()
+    width = max(bb.width() / 1000.0 + 0.8, 3.0)
+    xoff = (width - bb.width() / 1000.0) / 2 - bb.left / 1000.0
+    yoff = 1.2 - bb.bottom / 1000.0
+    b = Block(name, width, yoff + bb.top / 1000.0 + 1.2)
+    c = b.cell
+    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yoff))))
+    pads = sorted([s_.bbox() for s_ in pc.shapes(LI["Metal1"]).each()], key=lambda b_: b_.bottom)
+    for k, r in enumerate(pads):
+        x0, x1 = r.left / 1000.0 + xoff, r.right / 1000.0 + xoff
+        y0, y1 = r.bottom / 1000.0 + yoff, r.top / 1000.0 + yoff
+        if k == 0 or top_pin:
+            box(c, "Metal1", x0, y0, x1, y1)
+            via_array(c, "Via1", 0.19, 0.48, x0 + 0.05, y0, x1 - 0.05, y1)
+            box(c, "Metal2", x0, y0 - 0.05, x1, y1 + 0.05)
+            b.pin(bot if k == 0 else top, x0, x1, y0 - 0.05, y1 + 0.05)
+            b.pins[-1]["xs"] = (x0 + x1) / 2 + (0 if not top_pin else (-0.4 if k == 0 else 0.4))
+    b.pads = [(r.left / 1000.0 + xoff, r.bottom / 1000.0 + yoff, r.right / 1000.0 + xoff, r.top / 1000.0 + yoff)
+              for r in pads]
+    b.top_net = top
+    if b.pins:
+        spread_stubs(b)
+    return b
+
+
+def cmim_block(name, w, l, top, bot):
+    # top plate (first node) on TopMetal1, bottom plate on Metal5, both brought down to Metal2 pins
+    pc = ly.create_cell("cmim", "SG13_dev", {"w": fmt(w), "l": fmt(l)})
+    bb = pc.bbox()
+    wd = bb.width() / 1000.0
+    width = wd + 1.0
+    xoff = 0.5 - bb.left / 1000.0
+    yoff = 6.0 - bb.bottom / 1000.0
+    b = Block(name, width, 6.0 + bb.height() / 1000.0 + 0.5)
+    c = b.cell
+    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yoff))))
+    x0 = 0.5
+    # bottom plate tab at the left
+    box(c, "Metal5", x0, 1.0, x0 + 3.0, 6.2)
+    stack(c, x0, 1.0, x0 + 3.0, 1.9, "Metal3", "Metal5")
+    b.pins.append({"net": bot, "xs": x0 + 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    # top plate tab at the right, down through TopVia1 to a Metal5 island
+    xr = x0 + wd
+    box(c, "TopMetal1", xr - 3.0, 1.0, xr, yoff + 1.0)
+    stack(c, xr - 3.0, 1.0, xr, 3.0, "Metal5", "TopMetal1")
+    stack(c, xr - 3.0, 1.0, xr, 1.9, "Metal3", "Metal5")
+    b.pins.append({"net": top, "xs": xr - 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    spread_stubs(b)
+    return b
+
+
+# fixed tracks: rows of blocks with a channel under each row that gives every net its own
+# Metal2 track, a straight Metal3 stub from each pin to its net's track, and Metal3 trunks at
+# the left that join one net's tracks in several channels and take the cell's ports to its edge.
+
+TRACK_W = {"avdd": 1.5, "vss": 1.5}
+
+
+class Channels:
+    def __init__(self, cell, ports, exit="bottom", first=POWER, last=()):
+        self.cell = cell
+        self.ports = ports
+        self.exit = exit
+        self.rows = []        # blocks [(block, x)], pads, y
+        self.pins_out = []    # the cell's ports, Metal3 ends on its exit edge
+        self.extra = []       # (channel, net, x) points with no pin, drawn by the caller
+        self.first, self.last = list(first), list(last)   # track order, bottom up
+
+    def row(self, blocks, gap=1.0, x0=0.0, pad_below=0.0, pad_above=0.0):
+        placed, x = [], x0
+        for b in blocks:
+            placed.append((b, x))
+            x += b.w + gap
+        self.rows.append({"blocks": placed, "pad_below": pad_below, "pad_above": pad_above,
+                          "x1": x - gap})
+        return len(self.rows) - 1
+
+    def build(self):
+        nrow = len(self.rows)
+        # channel k sits under row k; channel nrow above the last row
+        points = [dict() for _ in range(nrow + 1)]
+        stubs = []
+        for r, row in enumerate(self.rows):
+            for b, bx in row["blocks"]:
+                for p in b.pins:
+                    ch = r if p["side"] == "below" else r + 1
+                    points[ch].setdefault(p["net"], []).append(bx + p["xs"])
+        for ch, net, x in self.extra:
+            points[ch].setdefault(net, []).append(x)
+        chans_of = {}
+        for ch, pts in enumerate(points):
+            for n in pts:
+                chans_of.setdefault(n, []).append(ch)
+        trunk_nets = [n for n in sorted(chans_of) if len(chans_of[n]) > 1 or n in self.ports]
+        trunk_nets += [n for n in self.ports if n not in chans_of]
+        missing = [n for n in self.ports if n not in chans_of]
+        assert not missing, ("ports with no pin", missing)
+        # trunk columns left of the rows
+        tx = {}
+        x = -1.0
+        for n in sorted(trunk_nets, key=lambda n: (self.ports.index(n) if n in self.ports else 99, n)):
+            wt = TRACK_W.get(n, 0.4)
+            x -= wt / 2
+            tx[n] = x
+            x -= wt / 2 + 0.6
+        self.trunk_left = x
+        # tracks: one a net in each channel
+        tracks = []
+        for ch, pts in enumerate(points):
+            key = lambda n: ((0, self.first.index(n)) if n in self.first else
+                             (2, self.last.index(n)) if n in self.last else (1, n))
+            order = sorted(pts, key=lambda n: (key(n), n))
+            tracks.append(order)
+        # stack channels and rows
+        y = 0.0
+        self.track_y = []
+        for ch in range(nrow + 1):
+            ty = {}
+            n = len(tracks[ch])
+            y += 0.8 if n else 0.0
+            for net in tracks[ch]:
+                wt = TRACK_W.get(net, 0.4)
+                ty[net] = y + wt / 2
+                y += wt + 0.6
+            y += 0.4 if n else 0.0
+            if ch < nrow:
+                row = self.rows[ch]
+                y = max(y, 0.0) + row["pad_below"]
+                row["y"] = y
+                y += max(b.h for b, _ in row["blocks"]) + row["pad_above"]
+            self.track_y.append(ty)
+        self.height = y
+        c = self.cell
+        for r, row in enumerate(self.rows):
+            for b, bx in row["blocks"]:
+                c.insert(pya.CellInstArray(b.cell.cell_index(),
+                                           pya.Trans(um(bx + getattr(b, "x_origin", 0.0)), um(row["y"]))))
+                for p in b.pins:
+                    ch = r if p["side"] == "below" else r + 1
+                    xs = bx + p["xs"]
+                    yp = row["y"] + (p["y0"] + p["y1"]) / 2
+                    yt = self.track_y[ch][p["net"]]
+                    if p.get("layer") == "Metal3":
+                        yp = row["y"] + p["y0"]
+                        box(c, "Metal3", xs - 0.15, min(yp, yt) - 0.15, xs + 0.15, max(yp, yt) + 0.15)
+                    else:
+                        self.via2(xs, yp)
+                        box(c, "Metal3", xs - 0.15, min(yp, yt) - 0.15, xs + 0.15, max(yp, yt) + 0.15)
+                    self.via2(xs, yt)
+                    stubs.append((xs, min(yp, yt), max(yp, yt), p["net"]))
+        # tracks
+        self.tracks = {}
+        for ch, ty in enumerate(self.track_y):
+            for net, yt in ty.items():
+                xs = points[ch][net] + ([tx[net]] if net in tx else [])
+                wt = TRACK_W.get(net, 0.4)
+                ext = max(0.3, wt / 2 + 0.15)
+                x0, x1 = min(xs) - ext, max(xs) + 0.3
+                box(c, "Metal2", x0, yt - wt / 2, x1, yt + wt / 2)
+                self.tracks.setdefault(net, []).append((x0, x1, yt))
+        # trunks
+        for net, x in tx.items():
+            ys = [self.track_y[ch][net] for ch in chans_of.get(net, [])]
+            wt = TRACK_W.get(net, 0.4)
+            if net in self.ports:
+                ys.append(0.0 if self.exit == "bottom" else self.height)
+            ext = wt / 2 + 0.15
+            box(c, "Metal3", x - wt / 2, min(ys) - (0 if min(ys) == 0.0 else ext), x + wt / 2,
+                max(ys) + (0 if max(ys) == self.height else ext))
+            for ch in chans_of.get(net, []):
+                yt = self.track_y[ch][net]
+                via_array(c, "Via2", 0.19, 0.48, x - wt / 2 + 0.05, yt - wt / 2 + 0.05, x + wt / 2 - 0.05,
+                          yt + wt / 2 - 0.05)
+                stubs.append((x, min(ys), max(ys), net))
+            if net in self.ports:
+                self.pins_out.append({"net": net, "x": x, "y": 0.0 if self.exit == "bottom" else self.height,
+                                      "w": wt})
+        self.check(stubs)
+        self.width = max(r["x1"] for r in self.rows)
+
+    def via2(self, x, y):
+        x, y = snap(x), snap(y)
+        box(self.cell, "Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        box(self.cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(self.cell, "Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def check(self, stubs):
+        # no two Metal3 lines of different nets may touch
+        stubs.sort()
+        for i, (x, y0, y1, n) in enumerate(stubs):
+            for x_, y0_, y1_, n_ in stubs[i + 1:]:
+                if x_ - x > 3.0:
+                    break
+                if n_ != n and abs(x_ - x) < 0.6 and y0_ < y1 + 0.5 and y0 < y1_ + 0.5:
+                    raise RuntimeError("stubs collide in %s: %s at %.2f and %s at %.2f" %
+                                       (self.cell.name, n, x, n_, x_))
+
+
+# sub-cells
+
+def ring(c, x0, y0, x1, y1, wd=1.0):
+    # p+ guard ring on vss, Activ, pSD, contacts and Metal1
+    for (a, b_, cc, d) in [(x0, y0, x1, y0 + wd), (x0, y1 - wd, x1, y1),
+                           (x0, y0, x0 + wd, y1), (x1 - wd, y0, x1, y1)]:
+        box(c, "Activ", a, b_, cc, d)
+        box(c, "pSD", a - 0.1, b_ - 0.1, cc + 0.1, d + 0.1)
+        box(c, "Metal1", a + 0.1, b_ + 0.1, cc - 0.1, d - 0.1)
+    for (a, b_, cc, d) in [(x0 + wd, y0, x1 - wd, y0 + wd), (x0 + wd, y1 - wd, x1 - wd, y1),
+                           (x0, y0, x0 + wd, y1), (x1 - wd, y0, x1, y1)]:
+        via_array(c, "Cont", 0.16, 0.40, a + 0.2, b_ + 0.2, cc - 0.2, d - 0.2)
+
+
+def draw_opamp():
+    sub = NET["opamp"]
+    inst = {i["name"]: i for i in sub["insts"]}
+    used = set()
+
+    def dev(name, **kw):
+        used.add(name)
+        i = inst[name]
+        m = int(i["params"].get("m", "1"))
+        if m == 1:
+            return [mos(i, **kw)]
+        return [mos(i, name="%s_%d" % (name, k), **kw) for k in range(m)]
+
+    def split(name, n):
+        # a device as n equal parts in parallel, each its share of the fingers
+        i = inst[name]
+        used.add(name)
+        ng = int(i["params"].get("ng", "1"))
+        w = parse_value(i["params"]["w"])
+        png = ng // n if ng % n == 0 else ng
+        return [mos(i, name="%s_%d" % (name, k), w=w / n, ng=png) for k in range(n)]
+
+    def groups(name, most):
+        # the fewest parts, two a row, with at most `most` fingers a part
+        ng = int(inst[name]["params"].get("ng", "1"))
+        for k in range(1, 5):
+            if ng % (2 * k) == 0 and ng // (2 * k) <= most:
+                return k
+        return 1
+
+    def dummy(name, tag, net, fingers=2):
+        i = inst[name]
+        ng = int(i["params"].get("ng", "1"))
+        wf = parse_value(i["params"]["w"]) / ng
+        return mos(i, name="%s_dummy_%s" % (name, tag), w=wf * fingers, ng=fingers, dummy_net=net)
+
+    c = ly.create_cell("opamp")
+    rt = Channels(c, sub["ports"], exit="top")
+    # nmos mirror m3 m4 in common centroid, a b b a in each row, dummies at the ends;
+    # the power-down pulls beside it
+    k = groups("xm3", 4)
+    a3, a4 = split("xm3", 2 * k), split("xm4", 2 * k)
+    for r in range(k):
+        row = [dummy("xm3", "l%d" % r, "vss", 1), a3[2 * r], a4[2 * r], a4[2 * r + 1], a3[2 * r + 1],
+               dummy("xm3", "r%d" % r, "vss", 1)]
+        if r == 0:
+            row += dev("xpd1") + dev("xpd2") + dev("xpdn")
+        rt.row(row)
+    # second stage nmos, rz next to m6 on n2, cc beside them
+    row1 = dev("xm6") + dev("xs6") + dev("xm6r") + dev("xsn2") + dev("xpdr")
+    passive = []
+    caps = {}
+    for n, i in inst.items():
+        p = i["params"]
+        if i["model"] == "rppd":
+            passive.insert(0, rppd_block(n, parse_value(p["w"]), parse_value(p["l"]), i["nodes"][0], i["nodes"][1]))
+            used.add(n)
+        elif i["model"] == "cap_cmim":
+            caps.setdefault((i["nodes"][0], i["nodes"][1], p["w"], p["l"]), []).append(n)
+            used.add(n)
+    # parallel units of one capacitor in two bridged columns
+    for (top, bot, w, l), names in caps.items():
+        w, l = parse_value(w), parse_value(l)
+        if len(names) == 1:
+            passive.append(cmim_block(names[0], w, l, top, bot))
+            continue
+        half = (len(names) + 1) // 2
+        pitch = l * 1e6 + 1.2 + 3.0
+        for k, part in enumerate((names[:half], names[half:])):
+            passive.append(cap_column("%s_col%d" % (names[0], k), w, l, [(top, bot)] * len(part), pitch))
+    rest_n = [n for n, i in inst.items() if n not in used and "nmos" in i["model"]]
+    for n in rest_n:
+        row1 += dev(n)
+    rt.row(row1[:1] + passive + row1[1:])
+    # output pmos and its switches
+    row2 = dev("xm7") + dev("xs7") + dev("xm7r") + dev("xs7r")
+    rt.row(row2)
+    # bias pmos and any pmos not named above
+    row3 = dev("xmpb") + dev("xmtl") + dev("xmpo") + dev("xpub") + dev("xpuo")
+    rest_p = [n for n, i in inst.items() if n not in used and "pmos" in i["model"]
+              and n not in ("xm1", "xm2")]
+    for n in rest_p:
+        row3 += dev(n)
+    rt.row(row3)
+    # input pair: each device in interdigitated parts, a b over b a (b a over a b in the next
+    # pair of rows), dummies at each end, its own well on tail, a guard ring round it
+    tail = inst["xm1"]["nodes"][2]
+    k = groups("xm1", 40)
+    pa, pb = split("xm1", 2 * k), split("xm2", 2 * k)
+    left = [n for n in inst if n not in used]
+    assert not left, ("opamp devices not placed", left)
+    rng = 3.0
+    pair = []
+    for r in range(2 * k):
+        first = pa if (r % 4) in (0, 3) else pb
+        second = pb if first is pa else pa
+        row = [dummy("xm1", "l%d" % r, tail), first.pop(0), second.pop(0), dummy("xm1", "r%d" % r, tail)]
+        pair.append(rt.row(row, x0=rng + 1.5, pad_below=rng + 1.5 if r == 0 else 0.0,
+                           pad_above=rng + 1.5 if r == 2 * k - 1 else 0.0))
+    lo, hi = pair[0], pair[-1]
+    px0 = rt.rows[lo]["blocks"][0][1]
+    px1 = max(rt.rows[k]["x1"] for k in pair)
+    xv = px1 + rng - 0.5
+    rt.extra.append((lo, "vss", xv))
+    rt.build()
+    # wells: one over each avdd pmos row, the pair's own on tail
+    for row in rt.rows[:lo]:
+        blocks = row["blocks"]
+        if all(b.kind == "p" for b, _ in blocks):
+            hmax = max(b.h for b, _ in blocks)
+            box(c, "NWell", blocks[0][1], row["y"] - 0.7, blocks[-1][1] + blocks[-1][0].w, row["y"] + hmax)
+    y0 = rt.rows[lo]["y"]
+    y1 = rt.rows[hi]["y"] + max(b.h for b, _ in rt.rows[hi]["blocks"])
+    box(c, "NWell", px0, y0 - 0.7, px1, y1)
+    box(c, "ThickGateOx", px0, y0 - 0.7, px1, y1)
+    gx0, gy0, gx1, gy1 = px0 - rng, y0 - 0.7 - rng, px1 + rng, y1 + rng
+    ring(c, gx0, gy0, gx1, gy1)
+    # the ring's vss tie, a stub from its corner down to the vss track under the pair
+    yv = rt.track_y[lo]["vss"]
+    box(c, "Metal1", xv - 0.4, gy0 + 0.1, xv + 0.4, gy0 + 0.9)
+    via_array(c, "Via1", 0.19, 0.48, xv - 0.3, gy0 + 0.2, xv + 0.3, gy0 + 0.8)
+    box(c, "Metal2", xv - 0.4, gy0 + 0.1, xv + 0.4, gy0 + 0.9)
+    rt.via2(xv, gy0 + 0.5)
+    box(c, "Metal3", xv - 0.15, yv - 0.15, xv + 0.15, gy0 + 0.5)
+    rt.via2(xv, yv)
+    return rt
+
+
+def res_units():
+    # the 22 units as legs: each leg a chain of units from its first node
+    sub = NET["res_array"]
+    units = [i for i in sub["insts"] if i["model"] == "rppd"]
+    legs = {}
+    for u in units:
+        leg = re.match(r"x(r\d)", u["name"]).group(1)
+        legs.setdefault(leg, []).append(u)
+    return sub, legs
+
+
+def draw_res_array():
+    sub, legs = res_units()
+    w = parse_value(legs["r1"][0]["params"]["w"])
+    l = parse_value(legs["r1"][0]["params"]["l"])
+    vss = sub["ports"][-1]
+    # pairs of neighbouring units, nested about the centre, so every leg's centroid is the
+    # array's: r1 outermost with its first unit next to the switch, the two-unit leg in the middle
+    order = sorted(legs, key=lambda k: (len(legs[k]) == 2, k != "r1", k))
+    n = sum(len(v) for v in legs.values())
+    slots = [None] * n
+    k = 0
+    for leg in order:
+        us = legs[leg]
+        if len(us) == 2:
+            mid = n // 2 - 1
+            slots[mid], slots[mid + 1] = us[0], us[1]
+            continue
+        assert len(us) == 4, leg
+        slots[2 * k], slots[2 * k + 1] = us[0], us[1]
+        slots[n - 2 - 2 * k], slots[n - 1 - 2 * k] = us[2], us[3]
+        k += 1
+    assert all(slots), "res_array slots"
+    ends = []
+    for u in slots:
+        us = legs[re.match(r"x(r\d)", u["name"]).group(1)]
+        idx = us.index(u)
+        assert idx == 0 or us[idx - 1]["nodes"][1] == u["nodes"][0], ("leg not a chain", u["name"])
+        # even units of a leg run bottom to top, odd ones top to bottom
+        a, b_ = u["nodes"][0], u["nodes"][1]
+        ends.append((a, b_) if idx % 2 == 0 else (b_, a))
+    # a top end shared with a neighbour is a Metal1 jumper, any other comes down to the channel
+    jumper = [j for j in range(n - 1) if ends[j][1] == ends[j + 1][1]]
+    joined = set(jumper) | set(j + 1 for j in jumper)
+    blocks = [rppd_block("res_dummy_l", w, l, vss, vss, top_pin=True)]
+    for j, u in enumerate(slots):
+        blocks.append(rppd_block(u["name"], w, l, ends[j][0], ends[j][1], top_pin=j not in joined))
+    blocks.append(rppd_block("res_dummy_r", w, l, vss, vss, top_pin=True))
+    tapb = Block("res_tap", 3.0, blocks[0].h)
+    tap = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": fmt((blocks[0].h - 2.0) * 1e-6)})
+    tapb.cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(1.0), um(1.0))))
+    box(tapb.cell, "Metal1", 1.1, 1.0, 1.9, 2.0)
+    via_array(tapb.cell, "Via1", 0.19, 0.48, 1.1, 1.1, 1.9, 1.9)
+    box(tapb.cell, "Metal2", 1.0, 1.05, 2.0, 1.95)
+    tapb.pin(vss, 1.0, 2.0, 1.05, 1.95)
+    spread_stubs(tapb)
+    c = ly.create_cell("res_array")
+    rt = Channels(c, sub["ports"], exit="bottom")
+    rt.row([tapb] + blocks + [tapb], gap=1.0)
+    rt.build()
+    row = rt.rows[0]
+    placed = row["blocks"][2:-2]
+    for j in jumper:
+        (b1, x1), (b2, x2) = placed[j], placed[j + 1]
+        p1, p2 = b1.pads[1], b2.pads[1]
+        box(c, "Metal1", x1 + p1[0], row["y"] + p1[1], x2 + p2[2], row["y"] + p1[3])
+    return rt
+
+
+def cap_column(name, w, l, units, pitch):
+    # a column of cap_cmim units bottom up, a unit a (top net, bottom net) or None for a dummy;
+    # active units share Metal5 and TopMetal1 bridges, pins at the foot on Metal3
+    plate = w * 1e6 + 1.2
+    b = Block(name, plate, 6.0 + len(units) * pitch)
+    c = b.cell
+    pc = ly.create_cell("cmim", "SG13_dev", {"w": fmt(w), "l": fmt(l)})
+    bb = pc.bbox()
+    x0, xr = 0.0, plate
+    ys = []
+    for k, u in enumerate(units):
+        y = 6.0 + k * pitch
+        ys.append(y)
+        c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(x0 - bb.left / 1000.0), um(y - bb.bottom / 1000.0))))
+    gap = pitch - plate
+    nets = [u for u in units if u]
+    for k in range(len(units) - 1):
+        y1, y2 = ys[k] + plate, ys[k + 1]
+        if units[k] and units[k + 1]:
+            box(c, "Metal5", x0 + 1.0, y1 - 0.5, x0 + 9.0, y2 + 0.5)
+            box(c, "TopMetal1", plate / 2 - 4.0, y1 - 1.0, plate / 2 + 4.0, y2 + 1.0)
+        elif not units[k] and not units[k + 1]:
+            dummy_short(c, plate / 2, y1, y2)
+    if not units[-1]:
+        dummy_short(c, plate / 2, ys[-1] + plate, ys[-1] + plate + 2.5, join=False)
+    top, bot = nets[0] if nets else ("vss", "vss")
+    if units[0]:
+        box(c, "Metal5", x0, 1.0, x0 + 3.0, 6.2)
+        stack(c, x0, 1.0, x0 + 3.0, 1.9, "Metal3", "Metal5")
+        b.pins.append({"net": bot, "xs": x0 + 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+        box(c, "TopMetal1", xr - 3.0, 1.0, xr, 6.0 + 1.5)
+        stack(c, xr - 3.0, 1.0, xr, 3.0, "Metal5", "TopMetal1")
+        stack(c, xr - 3.0, 1.0, xr, 1.9, "Metal3", "Metal5")
+        b.pins.append({"net": top, "xs": xr - 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    else:
+        box(c, "Metal5", plate / 2 - 1.5, 1.0, plate / 2 + 1.5, 6.2)
+        stack(c, plate / 2 - 1.5, 1.0, plate / 2 + 1.5, 1.9, "Metal3", "Metal5")
+        b.pins.append({"net": "vss", "xs": plate / 2, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    b.unit_y = ys
+    return b
+
+
+def dummy_short(c, xc, y1, y2, join=True):
+    # a dummy's plates joined through TopVia1 outside the MIM, and to the next dummy's
+    box(c, "Metal5", xc - 3.0, y1 - 0.5, xc + 3.0, y2 + (0.5 if join else 0.0))
+    box(c, "TopMetal1", xc - 3.0, y1 - 1.0, xc + 3.0, y2 + (1.0 if join else 0.0))
+    via_array(c, "TopVia1", 0.42, 0.90, xc - 2.5, y1 + 0.5, xc + 2.5, y2 - 0.5)
+
+
+def draw_cap_array():
+    sub = NET["cap_array"]
+    units = [i for i in sub["insts"] if i["model"] == "cap_cmim"]
+    size = (units[0]["params"]["w"], units[0]["params"]["l"])
+    w, l = parse_value(size[0]), parse_value(size[1])
+    rows = 5
+    groups = {}
+    extra = []
+    for u in units:
+        if (u["params"]["w"], u["params"]["l"]) == size:
+            groups.setdefault((u["nodes"][0], u["nodes"][1]), []).append(u)
+        else:
+            extra.append(u)
+    cols = {}
+    for key, us in groups.items():
+        if len(us) % rows:
+            extra += us
+        else:
+            cols[key] = len(us) // rows
+    # columns of c1 and c2 in turn, a dummy column at each end and a dummy unit on every column
+    order = []
+    while any(cols.values()):
+        for key in list(cols):
+            if cols[key]:
+                order.append(key)
+                cols[key] -= 1
+    pitch = w * 1e6 + 1.2 + 3.0
+    # capacitors of other sizes stand alone left of the array, next to the ports
+    blocks = []
+    for u in extra:
+        p = u["params"]
+        blocks.append(cmim_block(u["name"], parse_value(p["w"]), parse_value(p["l"]), u["nodes"][0], u["nodes"][1]))
+    blocks.append(cap_column("cap_dummy_l", w, l, [None] * (rows + 1), pitch))
+    for k, key in enumerate(order):
+        blocks.append(cap_column("cap_col%d" % k, w, l, [key] * rows + [None], pitch))
+    blocks.append(cap_column("cap_dummy_r", w, l, [None] * (rows + 1), pitch))
+    c = ly.create_cell("cap_array")
+    rt = Channels(c, sub["ports"], exit="bottom")
+    rt.row(blocks, gap=3.0)
+    rt.build()
+    # the top dummies joined along the row
+    row = rt.rows[0]
+    cb = [(b, x) for b, x in row["blocks"] if hasattr(b, "unit_y")]
+    for (b1, x1), (b2, x2) in zip(cb, cb[1:]):
+        y = row["y"] + b1.unit_y[-1] + (w * 1e6 + 1.2) / 2
+        box(c, "Metal5", x1 + b1.w - 0.5, y - 3.0, x2 + 0.5, y + 3.0)
+    return rt
+
+
+def cell_block(ch, mapping):
+    # a drawn sub-cell as a block of the level above, its ports renamed to the nets there
+    b = Block.__new__(Block)
+    b.cell = ch.cell
+    b.w = ch.width - ch.trunk_left
+    b.h = ch.height
+    b.x_origin = -ch.trunk_left
+    b.kind = None
+    b.pins = []
+    for p in ch.pins_out:
+        b.pins.append({"net": mapping[p["net"]], "xs": p["x"] - ch.trunk_left, "y0": p["y"], "y1": p["y"],
+                       "layer": "Metal3", "side": "below" if ch.exit == "bottom" else "above"})
+    return b
+
+
+def switch_block(mapping):
+    # the switch from layout/dac_switch.py; its ports found from its labels
+    import dac_switch
+    cell = dac_switch.draw(ly)
+    labels = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s_ in cell.shapes(li).each():
+            if s_.is_text():
+                labels[s_.text_string] = (info.layer, s_.text_pos.x / 1000.0, s_.text_pos.y / 1000.0)
+    bb = cell.bbox()
+    x0, y0 = 3.5 - bb.left / 1000.0, 2.0 - bb.bottom / 1000.0
+    b = Block("dac_switch_place", bb.width() / 1000.0 + 6.0, bb.height() / 1000.0 + 2.0)
+    b.kind = None
+    c = b.cell
+    c.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x0), um(y0))))
+    ports = NET["dac_switch"]["ports"]
+    b.labels = {}
+    for p in ports:
+        layer, x, y = labels[p]
+        b.labels[mapping[p]] = (layer, x + x0, y + y0)
+    def under(net):
+        # the metal shape that carries a port's label, in the placed cell's frame
+        layer, x, y = labels[net]
+        it = cell.begin_shapes_rec(ly.layer(layer, 0))
+        pt = pya.Point(um(x), um(y))
+        while not it.at_end():
+            r = it.shape().bbox().transformed(it.trans())
+            if r.contains(pt):
+                return (r.left / 1000.0 + x0, r.bottom / 1000.0 + y0, r.right / 1000.0 + x0, r.top / 1000.0 + y0)
+            it.next()
+        raise RuntimeError("dac_switch label %s is on no metal" % net)
+
+    names = {8: "Metal1", 10: "Metal2", 30: "Metal3"}
+    # sw out of its shape's right end and down
+    sx0, sy0, sx1, sy1 = under("sw")
+    layer = names[labels["sw"][0]]
+    yw = snap((sy0 + sy1) / 2)
+    xsw = x0 + bb.right / 1000.0 + 1.0
+    h = min(0.3, (sy1 - sy0) / 2)
+    box(c, layer, sx1 - 0.3, yw - h, xsw + 0.3, yw + h)
+    stack(c, xsw - 0.3, yw - 0.3, xsw + 0.3, yw + 0.3, layer, "Metal3")
+    b.pins.append({"net": mapping["sw"], "xs": xsw, "y0": yw, "y1": yw, "layer": "Metal3", "side": "below"})
+    # rails out of their shapes' left ends and down
+    for k, net in enumerate(("avdd", "vss")):
+        rx0, ry0, rx1, ry1 = under(net)
+        layer = names[labels[net][0]]
+        yr = snap((ry0 + ry1) / 2)
+        h = min(0.4, (ry1 - ry0) / 2)
+        xp = 1.0 + k * 1.6
+        box(c, layer, xp - 0.6, yr - h, rx0 + 0.3, yr + h)
+        stack(c, xp - 0.6, yr - 0.4, xp + 0.6, yr + 0.4, layer, "Metal3")
+        b.pins.append({"net": mapping[net], "xs": xp, "y0": yr, "y1": yr, "layer": "Metal3", "side": "below"})
+    return b
+
+
+def draw_filter_core():
+    core = NET["filter_core"]
+    insts = {i["name"]: i for i in core["insts"]}
+
+    def mapping(name):
+        i = insts[name]
+        return dict(zip(NET[i["model"]]["ports"], i["nodes"]))
+
+    oa = draw_opamp()
+    res = draw_res_array()
+    cap = draw_cap_array()
+    sw = switch_block(mapping("xsw"))
+    top = ly.create_cell("filter_core")
+    # virtual grounds and out next to the op-amps, sw on the top track by its two ends,
+    # shielded from them by the supply tracks
+    rt = Channels(top, [], exit="bottom", first=["x1", "x3", "x2", "out", "v1", "v3", "vcm"],
+                last=["avdd", "vss", "sw"])
+    rt.row([cell_block(oa, mapping(n)) for n in ("xoa1", "xoa3", "xoa2")], gap=6.0)
+    rt.row([sw, cell_block(res, mapping("xres")), cell_block(cap, mapping("xcap"))], gap=6.0)
+    rt.build()
+    # ports in the schematic's order: on their track, or where the switch labels them
+    swx = [x for b, x in rt.rows[1]["blocks"] if b is sw][0]
+    swy = rt.rows[1]["y"]
+    for p in core["ports"]:
+        if p in rt.tracks:
+            x0, x1, y = rt.tracks[p][0]
+            label(top, "Metal2", p, x0 + 0.2, y)
+        else:
+            layer, x, y = sw.labels[p]
+            name = {8: "Metal1", 10: "Metal2", 30: "Metal3"}[layer]
+            label(top, name, p, x + swx, y + swy)
+    return top
+
+
+def main():
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    if CELL == "filter_core":
+        top = draw_filter_core()
+    else:
+        rt = {"opamp": draw_opamp, "res_array": draw_res_array, "cap_array": draw_cap_array}[CELL]()
+        top = rt.cell
+        for p in NET[CELL]["ports"]:
+            pin = [q for q in rt.pins_out if q["net"] == p][0]
+            label(top, "Metal3", p, pin["x"], pin["y"] + (0.2 if rt.exit == "bottom" else -0.2))
+    ly.write(OUT)
+    print("wrote", OUT, top.name, top.bbox())
+    if PNG:
+        picture(OUT, PNG)
+
+
+def picture(gds, png, width=1200):
+    # the whole layout in the kit's colours, tagged with its generator
+    import struct
+    import zlib
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.max_hier()
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    bb = view.cellview(0).layout().top_cell().dbbox()
+    height = int(width * bb.height() / bb.width())
+    view.resize(width, height)
+    view.zoom_box(bb.enlarged(bb.width() * 0.01, bb.height() * 0.01))
+    view.save_image(png, width, height)
+    data = open(png, "rb").read()
+    text = b"Software\0layout/filter_core.py from circuits/*.sp, " + gds.encode()
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    open(png, "wb").write(data[:33] + chunk + data[33:])
+    print("wrote", png, len(data) // 1000, "kB")
+
+
+main()
