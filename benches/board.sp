@@ -16,6 +16,13 @@ rvcm   vcm_s   vcm   10
 rvrefp vrefp_s vrefp 10
 rvrefn vrefn_s vrefn 10
 
+* pad, protection and trace at each reference pin
+* Without them each reference is 10 ohm into a fraction of a pF, and the
+* channel's trapezoidal run stops with timestep too small at the cold corners.
+cpin_vcm   vcm   0 10p
+cpin_vrefp vrefp 0 10p
+cpin_vrefn vrefn 0 10p
+
 * 10k to a separate mid-supply source, 100p to ground
 vload  load_s 0 {vdd/2}
 rload  out load_s 10k

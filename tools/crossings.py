@@ -26,6 +26,7 @@ BLOCK_BENCHES = (
     "clamp",
     "opamp_noise",
     "opamp_drive",
+    "opamp_gain",
     "bias_startup",
 )
 

@@ -1,5 +1,7 @@
 bias startup: reference start-up after the enable edge, output currents and power-down current into the three op-amps
 
+.include $ROOT/circuits/opamp.sp
+
 * supplies, the bias and the op-amps have their own supply sources
 vddb avddb 0 {vdd}
 vddo avdd 0 {vdd}

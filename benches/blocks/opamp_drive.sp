@@ -1,5 +1,7 @@
 opamp drive: current into the clamp path when oa2 output stage is enabled
 
+.include $ROOT/circuits/opamp.sp
+
 * supplies and references
 vdd avdd 0 {vdd}
 vcm vcmsrc 0 {vdd/2}

@@ -1,5 +1,7 @@
 opamp gain: open-loop dc gain and systematic offset in the oa1 and oa2 loads
 
+.include $ROOT/circuits/opamp.sp
+
 * supplies and bias
 vdd avdd 0 {vdd}
 vcm vcm 0 {vdd/2}

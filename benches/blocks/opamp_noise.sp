@@ -1,5 +1,7 @@
 opamp noise: input-referred noise of the op-amp as a follower, biased by the bias block
 
+.include $ROOT/circuits/opamp.sp
+
 * supplies and bias
 vdd avdd 0 {vdd}
 vcm vcm 0 {vdd/2}
