@@ -255,3 +255,110 @@ extraction with the fingers of each device merged back into one instance of
 the summed width (``tools/merge_fingers.py``, ``make extracted``), which keeps
 every wiring capacitor. The noise bench at tt then takes 29 seconds and gives
 15.95 uVrms, against 15.92 on the unmerged netlist.
+
+Channel run time on the drawn core
+----------------------------------
+Twelve channel runs at about 11 CPU minutes each would have taken most of the
+150 CPU minutes that CI may use. The code step now follows the first strobe
+after 60 us, at 70.5 us, so a run stops at 171 us in place of 194 us, and the
+deck fails with an error if the wake-up is still running when the settled
+value is taken. Three ways to shorten each time point were run on the
+schematic channel of the first landing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - trapezoidal, reltol 2e-3
+     - about a fifth faster; stopped with timestep too small at 31 us at
+       ss_cold
+   * - 2
+     - trapezoidal, reltol 1e-3, trtol 14
+     - as fast; its operating point failed at ss_cold
+   * - 3
+     - gear, reltol 2e-3
+     - 692 s a run at ss_hot and ff_cold, as trapezoidal at reltol 1e-3
+       (689 s) in the same batch
+   * - 4
+     - KLU in place of the sparse solver, reltol 1e-3
+     - still running at tt after 10.6 CPU minutes when stopped, and its
+       operating point failed at ss_cold
+
+rshunt of 1e12 Ohm on every node let the operating point of attempt 2
+converge at ss_cold and ff_cold, which is kept. The run then stopped with
+timestep too small at 67.9 us at ss_cold on the first landing's circuit, and
+at 8.4 us at the fast_slow_passives crossing on the drawn core, both with the
+trouble on a reference node. Each reference was 10 Ohm into a fraction of a
+pF, a stiff node on which the trapezoidal rule rings, and 10 pF of pin
+capacitance at each reference on the board ended the failure at that
+crossing. A reference run at reltol 1e-4 (trapezoidal, trtol 7) gave these
+figures on the first landing's circuit; its operating point failed at ff_cold
+and ss_cold until rshunt was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_v (V), reference / kept
+     - pop_mv, reference / kept
+     - t_wake_us, reference / kept
+   * - tt
+     - 0.50132 / 0.50112
+     - 4.79 / 4.78
+     - 34.37 / 34.05
+   * - ss_hot
+     - 0.50081 / 0.49971
+     - 4.84 / 4.99
+     - 24.70 / 25.05
+   * - ff_cold
+     - 0.50139 / 0.50163
+     - 5.55 / 5.02
+     - 36.13 / 36.14
+
+The kept setting is within 1.1 mV of the reference in step, 0.6 mV in pop and
+0.4 us in wake-up. The reference took 25 CPU minutes a run.
+
+Op-amp noise and loop margins
+-----------------------------
+The op-amp's input noise was 30.8 nV/rtHz at 1 kHz at 125 C against the
+12 nV/rtHz planned, and the in-band noise 22.5 uVrms at ss_hot. The input pair
+was made four times larger (3200u/2u) and the tail current doubled to 80 uA.
+Failures met on the way:
+
+- With a 60u/30u mirror the bias's reference diode showed at the input. The
+  mirror's Vgs was 1.37 V against the output device's 0.60 V, so m4 sat in
+  triode. A W/L of 16 (240u/15u) keeps m4 saturated.
+- A 160u/10u mirror gave 8.3 nV/rtHz of 1/f noise per device at the input,
+  which falls as 1/L. The mirror is 15 um long.
+- With gm1 doubled, a 10 pF Cc gave OA2 45.5 deg at ss_hot, 20 pF 50 deg at
+  ff_cold and 15 pF 39.6 deg. Cc is 25 pF with the original Rz (65.6 deg at
+  ff_cold on the schematic).
+- OA3 fell to 21 to 27 deg once the pair grew (12.3 pF per input gate). A lead
+  capacitor across R6 cancels the pole at x3. At 6 pF it moved the filter's
+  own poles and raised the resistor noise from 17.40 to 17.70 uVrms at
+  ss_hot; 1.4 pF gave 62.7 deg at ff_cold; 1.9 pF is kept.
+- The larger pairs raised the wake-up pop to 10.8 mV. The bias's start-up kick
+  stepped every tail in nanoseconds, and the pairs' gate capacitance pushed
+  about 1 mA into the 10 Ohm vcm source. The output mirrors of the bias now
+  follow its reference through about 62 kOhm and 7.8 pF, which gives 3.0 mV.
+  With a 0.5 um wide rppd in that soft start the extracted noise bench failed
+  its operating point at ss_cold; with 2 um it converged at every corner.
+- A 1 TOhm DC feedback path in the op-amp gain bench put the operating point
+  on the rails at the cold corners, and leakage at 125 C corrupted it. The
+  bench closes the loop through 1 MOhm and 1 F.
+
+The op-amp still misses its 12 nV/rtHz target at 125 C (14.6), which would
+take about twice the pair area and a longer mirror, whose pole would then
+enter the loops. The noise row is met at every corner.
+
+Stability bench on the extraction
+---------------------------------
+On the extraction with one device a finger the stability bench took 5.7 CPU
+minutes a corner; on the merged extraction it takes under 2, with a 100 us
+transient fallback for its operating point. Its first error filter also
+stopped on recoverable stepping warnings, and at ss_cold its operating point
+failed until the running state's levels and the flop state were given as
+hints.

@@ -147,7 +147,8 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        simulates, the extracted core once drawn, and a lead capacitor across
        R6 cancels the pole at x3. The design target is 55 deg.
      - ``benches/stability.py``, rows ``stability_oa1`` to ``stability_oa3``
-       at every corner
+       at every corner on the extracted core; the least margin is 68.5 deg
+       (OA2 at ff_cold) in the CI run named in the README
    * - DR-17
      - The switch's edge skew moves by about 5 ps per fF on pa and na, so a
        skew taken on the schematic would not hold for the drawn switch.
@@ -155,22 +156,26 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - dac_switch is drawn as its own cell with its own layout, so every deck
        that places it alone simulates its extraction, and the skew rows are
        taken there.
-     - ``layout/dac_switch.py``; rows ``skew`` and ``skew_mismatch``
+     - ``layout/dac_switch.py``; rows ``skew`` (-4.3 to +3.2 ps) and
+       ``skew_mismatch`` (-8.7 to +7.7 ps over 32 seeds)
    * - DR-18
      - Twelve channel runs at 12.8 CPU minutes each leave no room in a
        150 CPU minute budget for the drawn core, the faults and the later
        model and flow.
      - CI lands at all
      - The code step follows the first strobe after 60 us, so a run stops at
-       171 us, and the extracted core is simulated with its fingers merged.
-     - CPU minutes per bench and of ``.ci/run`` in the README
+       171 us, the channel deck integrates with a trtol of 14, and the
+       extracted core is simulated with its fingers merged.
+     - CPU time per bench and of ``.ci/run`` in the README: 134.6 minutes of
+       user time and 24.4 minutes of wall time for the whole CI run
    * - DR-19
      - filter_core had both v2 and out as ports, joined by a 1 Ohm resistor
        that LVS refuses.
      - blocks LVS
      - out is OA2's output and the one port, and the clamp's v2 terminal
        joins out in audiodac.
-     - LVS of filter_core (``signoff run signoff/filter_core.toml``)
+     - LVS of filter_core (``signoff run signoff/filter_core.toml``), 205
+       devices and 25 ports matched
    * - DR-20
      - A model that read the noise bench's spectrum would find it missing,
        because benches share no results.

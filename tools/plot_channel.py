@@ -15,7 +15,8 @@ def main(source, target):
     out = data[:, 1]
     enable = data[:, 3]
 
-    settled = np.mean(out[(time_us > 62) & (time_us < 82)])
+    # the deck takes the settled value over the 20 us before the step at 70.5 us
+    settled = np.mean(out[(time_us > 50.5) & (time_us < 70.5)])
 
     figure, (whole, wake) = plt.subplots(2, 1, figsize=(6.4, 5.6))
     whole.plot(time_us, out, linewidth=0.8)

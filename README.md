@@ -7,7 +7,9 @@ second-order modulator turns them into a 5.6448 MHz bit stream. The stream
 drives a CMOS switch that connects R1 to VREFP or VREFN, and a Tow-Thomas
 active-RC biquad with a real double pole at 44.1 kHz, built on 3.3 V sg13_hv
 devices, removes the shaped quantization noise. The channel wakes from
-power-down without a click. Its main figure is in-band output noise.
+power-down without a click. Its main figure is in-band output noise. The
+filter core and the switch are drawn in KLayout from the kit's PCells, and the
+transistor rows are judged on their extraction.
 
 ```
              1.2 V logic (sg13g2_stdcell)        level shifters           3.3 V analog (sg13_hv)
@@ -25,78 +27,117 @@ While enable is low the switch is open on both sides, the bias and op-amps
 are off, every level-shifter input is static and the clamp holds the output
 at VCM. After enable is synchronised, bias_en and sw_en rise, OA2's output
 stage follows 80 clocks later, and the clamp releases 128 clocks (22.7 us)
-after wake-up starts. The modulator runs its 1010 limit cycle from the first
-clock, so the output leaves VCM only by the filter's own offset.
+after wake-up starts. The bias brings the op-amps' tails up over about a
+microsecond, so that the input pairs' gate charge does not kick the vcm
+reference. The modulator runs its 1010 limit cycle from the first clock, so
+the output leaves VCM only by the filter's own offset.
 
 The filter has H(s) = w0^2/(s + w0)^2 with f0 = 44.1 kHz and unity DC gain,
 so out = VCM + (switch average - VCM). R1, R2, R3, R5 and R6 are 72.18 kOhm
 (four rppd units of 18.045 kOhm, 2 um wide), R4 is 36.09 kOhm, and C1 and C2
-are 50 pF of 25 cap_cmim units each.
+are 50 pF of 25 cap_cmim units each. A 1.9 pF capacitor across R6 cancels the
+pole that R5 || R6 makes with OA3's input capacitance.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | level_shifter, level_shifter_high | circuits/level_shifter*.sp | 1.2 V to 3.3 V, zero static current, safe state with dvdd absent (clamp high, the others low) |
-| dac_switch | circuits/dac_switch.sp | flip-flop retiming data on the falling edge of dac_clk; the switch opens on that edge and closes one gap (1.3 to 2.9 ns) later on the side data selects, PMOS to vrefp and NMOS to vrefn |
-| opamp | circuits/opamp.sp | two-stage Miller, large PMOS input pair, separate tail (ibias) and output-stage (iout) bias, output stage enabled by drive |
-| bias | circuits/bias.sp | beta multiplier on rppd with start-up and power-down |
-| clamp | circuits/clamp.sp | transmission gates out to vcm, x1 to v1 and x2 to v2 |
-| res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units, 50 cap_cmim units |
-| filter_core | circuits/filter_core.sp | switch, three op-amps and the arrays |
+| dac_switch | circuits/dac_switch.sp, layout/dac_switch.py | flip-flop retiming data on the falling edge of dac_clk; the switch opens on that edge and closes one gap (1.1 to 2.5 ns) later on the side data selects, PMOS to vrefp and NMOS to vrefn; drawn as a cell of its own |
+| opamp | circuits/opamp.sp | two-stage Miller, 3200u/2u PMOS input pair on an 80 uA tail, 240u/15u NMOS mirror, Cc of 25 pF in four cap_cmim units, separate tail (ibias) and output-stage (iout) bias, output stage enabled by drive |
+| bias | circuits/bias.sp | beta multiplier on rppd with start-up and power-down; its output mirrors follow the reference through about 62 kOhm and 7.8 pF, so the op-amps' tails rise in about a microsecond |
+| clamp | circuits/clamp.sp | transmission gates out to vcm, x1 to v1 and x2 to out |
+| res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units; 50 cap_cmim units and OA3's 1.9 pF lead capacitor across R6 |
+| filter_core | circuits/filter_core.sp, layout/filter_core.py | switch, three op-amps and the arrays; the drawn core, whose one output port out is OA2's output |
 | audiodac | circuits/audiodac.sp | channel top with the logic buffers, shifters, bias, core and clamp |
 | logic | rtl/*.sv | CIC interpolator, Boser-Wooley modulator, sequencer and clock gate |
 
+## Layout
+
+layout/filter_core.py draws filter_core in KLayout from the kit's SG13_dev
+PCells, one PCell call a device, with the sizes read from circuits/*.sp. Each
+input pair is split into interdigitated halves in a common centroid (A B over
+B A) with dummies, in its own n-well on tail inside a guard ring, and each
+NMOS mirror is A B B A with dummies. One op-amp cell is placed three times.
+The 22 resistor units stand at one pitch with a dummy at each end, their legs
+nested about the centre so that every leg shares the array's centroid. C1 and
+C2 alternate by column in one unit array with dummy columns and a dummy row.
+The switch, drawn by layout/dac_switch.py as a cell of its own, sits beside
+R1's first unit at the core's left edge, and OA2 (out) at the far right. The
+core is 795 um by 681 um (0.54 mm2). `make layout` writes both GDS files under
+build/layout, and neither is committed.
+
+![filter core layout](doc/filter_core_layout.png)
+
+Magic extracts the core with 16.3 pF of wiring capacitance, 1.6 pF of it on
+x1 and x2 and 1.1 pF on x3, and writes one device for each finger. The
+benches simulate that netlist with the fingers of each device merged back into
+one instance (`make extracted`, tools/merge_fingers.py), which keeps every
+capacitor and cuts the noise bench from 8.3 to 0.5 CPU minutes. signoff
+matches the merged netlist against the schematic and compares its capacitance
+with Magic's before the benches use it. DRC and LVS of filter_core and
+dac_switch run in signoff/filter_core.toml.
+
 ## Results
 
-Every figure below is from transistor-level schematic netlists with estimated
-wire loads; no layout exists yet. Each was printed by the command in its row,
-run from the project's root. `signoff sim` prints a bench's figures at one
-corner, and `signoff run` runs every bench at every corner. The noise figure
-is an estimate from .noise with the switch held high and then low, because
-ngspice has no periodic noise analysis. At ss_hot and ff_cold the operating
-point search leaves the retiming flop in one state in both held copies, so
-both noise figures there are for that one state (see `signoff/pending`). The
-rows that name `signoff run` come from one whole run of the configuration on
-8 cores; the others from `signoff sim` at each corner C after the held benches
-gained a 300 us transient fallback for their operating point.
+Every figure below was printed by one `.ci/run` on a clean clone of commit
+fe0bb95 on 8 cores, whose circuits, layouts and benches are those described
+here; the commits after it change documents and the plot script only. The
+filter core and the switch are their extracted layouts; the level shifters,
+bias, clamp and logic buffers are schematics, and the logic runs as RTL in
+d_cosim. The noise figure is an estimate from .noise with the switch held high
+and then low, because ngspice has no periodic noise analysis, and where the
+operating point search leaves the retiming flop in one state in both held
+copies the two figures are for that one state (see `signoff/pending`).
 
-| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Run |
-|---|---|---|---|---|---|---|
-| In-band noise, switch held (uVrms), .noise estimate | at most 24 | 18.48 | 22.48 | 15.92 | 17.03 | `signoff sim signoff/audiodac.toml noise --corner C` |
-| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5015 | 0.5009 | 0.5013 | 0.5006 | `signoff run signoff/audiodac.toml` |
-| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5006 to 0.5023 | | | | `signoff run signoff/audiodac.toml` |
-| Supply power at mid-scale (mW) | at most 3.8 at tt | 2.75 | | | | `signoff run signoff/audiodac.toml` |
-| Attenuation, sw to out at 5.6448 MHz (dB) | at least 70 | 79.3 | 82.6 | 76.1 | 83.0 | `signoff sim signoff/audiodac.toml atten --corner C` |
-| Wake-up to within 1 mV (us) | at most 50 | 34.7 | 24.0 | 36.1 | 30.5 | `signoff run signoff/audiodac.toml` |
-| Wake-up pop (mV) | at most 20 | 4.3 | 4.4 | 4.7 | 3.7 | `signoff run signoff/audiodac.toml` |
-| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.5 to 10.9 | | | | `signoff run signoff/audiodac.toml` |
-| Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.026 / 0.026 | 0.016 / 0.015 | 0.059 / 0.059 | 0.016 / 0.015 | `signoff run signoff/audiodac.toml` |
-| Phase margin OA1 (deg) | at least 45 | 108.0 | 108.2 | 106.0 | 111.6 | `signoff sim signoff/audiodac.toml stability --corner C` |
-| Phase margin OA2 (deg) | at least 45 | 61.9 | 73.0 | 57.8 | 63.5 | `signoff sim signoff/audiodac.toml stability --corner C` |
-| Phase margin OA3 (deg) | at least 45 | 51.5 | 53.9 | 46.4 | 54.7 | `signoff sim signoff/audiodac.toml stability --corner C` |
-| Bias start-up (us) | at most 10 | 0.18 | 0.21 | 0.17 | 0.20 | `signoff run signoff/audiodac.toml` |
-| SNDR, THD, model against transistors | | not built | | | | |
-| Logic bench, reset test row, flow slack | | not built | | | | |
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| In-band noise, switch held (uVrms), .noise estimate, extracted | at most 24 | 15.95 | 19.15 | 13.87 | 14.81 |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5006 | 0.4981 | 0.4999 | 0.5006 |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.4993 to 0.5019 | | | |
+| Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.16 | | | |
+| Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.7 | 81.0 | 76.1 | 80.5 |
+| Wake-up to within 1 mV (us) | at most 50 | 35.5 | 30.7 | 45.5 | 36.5 |
+| Wake-up pop (mV) | at most 20 | 3.6 | 5.0 | 4.1 | 3.1 |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.0 to 8.1 | | | |
+| Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.017 / 0.017 | 0.063 / 0.061 | 0.017 / 0.017 |
+| Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.9 / 71.2 / 78.5 | 112.2 / 73.8 / 80.2 | 112.7 / 68.5 / 75.2 | 115.2 / 71.1 / 84.4 |
+| Bias start-up (us) | at most 10 | 2.6 | 3.5 | 2.0 | 3.2 |
+| Switch edge skew, extracted switch (ps), project row | within 15 | -0.4 | -4.3 | +0.7 | +3.2 |
+| Switch edge skew, 8 seeds at each corner (ps), project row | within 15 | -8.7 to +7.7 over all 32 | | | |
+| SNDR, THD, model against transistors | | not built | | | |
+| Logic bench, reset test row, flow slack | | not built | | | |
 
-The in-band noise by block, from `make noise-contributions` (schematic,
-ss_hot, where both held copies ended with the switch on the vrefn side), is 17.4 uVrms from the resistors' thermal
-noise, 11.5 from OA1, 5.9 from OA2, 5.7 from OA3 and 2.1 from the resistors'
-flicker noise, 22.5 uVrms in all. At tt the same run gives 14.6, 9.1, 4.6,
-4.5 and 2.1, 18.5 uVrms in all.
+The supply power is that of the analog pins and the kit buffers at dvdd. The
+logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
+its power is not in the figure; the flow's estimate comes with the flow.
+
+The in-band noise by block at ss_hot, from `make noise-contributions` on the
+schematic (noise bench, switch high), is 17.49 uVrms from the resistors'
+thermal noise, 6.05 from OA1, 3.17 from OA2, 3.02 from OA3, 2.10 from the
+resistors' flicker noise and 1.05 from the bias, 19.16 uVrms in all. At tt the
+same run gives 14.68, 4.74, 2.45, 2.37, 2.09 and 0.73, 15.95 uVrms in all.
+The stretch goal of 14 uVrms at tt lies below the resistor floor of the
+specification's values.
+
+The corners that the specification's ranges allow beyond the sign-off ones
+(slow and cold, fast and hot at low supply, passives against transistors) are
+in doc/corner_crossings.rst. Design failures met so far are in
+doc/design_failures.rst, and the design review's cases in
+doc/design_review.rst.
 
 Block benches under `benches/blocks/` were run with the kit's corner models
-outside sign-off. Their figures that the rows do not judge are these
-(schematic, all four corners):
+outside sign-off. Their figures that no row judges are these (schematic with
+the extracted switch where named, all four corners):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| dac_switch edge skew (ps), design target 20 | -10.6 | -23.0 | -7.0 | +0.5 |
-| dac_switch break-before-make gap, rise/fall (ns) | 2.04/1.65 | 2.89/2.30 | 1.56/1.27 | 2.37/1.91 |
-| dac_switch Ron, P/N (Ohm) | 33.7/23.8 | 48.9/37.6 | 25.2/17.6 | 37.7/21.6 |
+| dac_switch break-before-make gap, rise/fall (ns), extracted switch | 1.77/1.50 | 2.50/2.08 | 1.35/1.15 | 2.06/1.74 |
+| dac_switch Ron, P/N (Ohm), extracted switch | 33.7/23.8 | 48.9/37.6 | 25.2/17.6 | 37.7/21.6 |
 | level shifter delay, rise/fall (ns) | 1.31/1.70 | 2.55/2.82 | 0.81/1.17 | 2.39/2.33 |
 | clamp out-to-vcm Ron (Ohm) | 8.2 | 15.9 | 5.1 | 10.6 |
-| op-amp input noise at 1 kHz (nV/rtHz) | 24.2 | 30.8 | 20.0 | 21.9 |
+| op-amp input noise at 1 kHz (nV/rtHz), design 12 at 125 C | 11.3 | 14.6 | 9.3 | 10.4 |
+| op-amp DC gain (dB) | 88.8 to 94.2 over the corners | | | |
 
 ## Using it
 
@@ -104,44 +145,55 @@ outside sign-off. Their figures that the rows do not judge are these
 project builds and runs the benches itself. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failure is on the list in `signoff/pending`. `signoff/audiodac.limits.toml`
-is an unchanged copy of the specification's locked corners and rows.
+and `signoff/filter_core.limits.toml` are unchanged copies of the
+specification's locked corners and rows. signoff/audiodac.toml judges the
+channel (kind models), and signoff/filter_core.toml the drawn core and switch
+(kind analog: DRC, LVS, extraction and the extracted core's noise row).
 
 | Command | What it does |
 |---|---|
-| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors) and writes `doc/channel_tt.png` |
-| `make test` | builds the logic, runs the Icarus tests and the measurement tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests and the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make layout` | draws build/layout/filter_core.gds and build/layout/dac_switch.gds |
+| `make extracted` | extracts the drawn core with Magic through `signoff extract` and merges its fingers into build/extracted/filter_core_merged.spice |
+| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors, the core extracted) and writes `doc/channel_tt.png` |
+| `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
 | `make logic-test` | the Icarus tests alone |
 
 The tools are ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
-Python 3 with pytest, and matplotlib for the plot. The IHP SG13G2 kit is read
-from `$PDK_ROOT`.
+KLayout with the kit's PCells, Magic and Netgen (through signoff), Python 3
+with pytest, and matplotlib for the plot. The IHP SG13G2 kit is read from
+`$PDK_ROOT`.
 
 ![out through wake-up and the step](doc/channel_tt.png)
 
+The plot is from the tt channel run of the CI run named under Results, drawn
+by tools/plot_channel.py.
+
 ## Run times
 
-CPU time of one run of each bench at tt, single-threaded ngspice, schematic
-netlists, as printed by `time` around `signoff sim ... --corner tt
---samples 0`. The channel figure is instead the total time that ngspice
-reported for that run, from `rusage all` added to a copy of the deck, while
-four other channel runs shared the 8 cores.
+CPU time of one run of each bench at tt, single-threaded ngspice, as printed
+by `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0`
+on fe0bb95, with the other benches of this table running beside it on the
+8 cores. Each figure except startup's and skew's
+includes about 19 s in which signoff extracts the core for that one run;
+`signoff run` extracts it once.
 
 | Bench | CPU time |
 |---|---|
-| channel | 12.8 min (768 s) |
-| pd | 66 s |
-| stability | 21 s |
-| noise | 14 s |
-| atten | 4.6 s |
-| startup | 4.0 s |
+| channel | 526 s (8.8 min) |
+| stability | 124 s |
+| pd | 90 s |
+| noise (audiodac) | 54 s |
+| noise (filter_core) | 56 s |
+| atten | 28 s |
+| skew | 8.5 s |
+| startup | 4.9 s |
 
-`make test` took 1543 s (25.7 minutes) of wall time on 8 cores, run on a
-copy of the working tree, and its `signoff run` took 1541 s of it. Most of
-that is the twelve channel runs (four corners and eight mismatch seeds), which
-the tool runs eight at a time. The Icarus and Python tests take seconds.
-
-The whole CI run, `.ci/run` on a clean clone of the commit before this text
-with an empty HOME on 8 cores, took 1764 s (29.4 minutes), under the 30 minute
-target with little to spare. There eight channel runs side by side took about
-14.5 minutes each, against 12.8 minutes with five.
+The whole CI run, `.ci/run` on a clean clone of fe0bb95 with an empty HOME on
+8 cores, took 1466 s (24.4 minutes) of wall time and 134.6 minutes of user time, which
+`.ci/run` prints at its end. Most of it is the twelve channel runs (four
+corners and eight mismatch seeds at tt), which signoff runs eight at a time.
+The skew rows run 36 short runs, and the planted faults rerun the stability
+row at every corner and LVS once. On a 2-core machine the same user time is
+about 70 minutes of wall time.
