@@ -112,8 +112,10 @@ The supply power is that of the analog pins and the kit buffers at dvdd. The
 logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
 its power is not in the figure; the flow's estimate comes with the flow.
 
-The in-band noise by block at ss_hot, from `make noise-contributions` on the
-schematic (noise bench, switch high), is 17.49 uVrms from the resistors'
+The in-band noise by block at ss_hot, from model/noise_contributions.py on a
+schematic run of the noise bench (switch high, in a copy whose nodesets name
+the schematic's nodes, because the grouping does not yet work on the
+extraction; see `signoff/pending`), is 17.49 uVrms from the resistors'
 thermal noise, 6.05 from OA1, 3.17 from OA2, 3.02 from OA3, 2.10 from the
 resistors' flicker noise and 1.05 from the bias, 19.16 uVrms in all. At tt the
 same run gives 14.68, 4.74, 2.45, 2.37, 2.09 and 0.73, 15.95 uVrms in all.
