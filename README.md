@@ -69,6 +69,10 @@ build/layout, and neither is committed.
 
 ![filter core layout](doc/filter_core_layout.png)
 
+The picture is written by the same script, run from the project's root as
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd
+png=doc/filter_core_layout.png -r layout/filter_core.py`.
+
 Magic extracts the core with 16.3 pF of wiring capacitance, 1.6 pF of it on
 x1 and x2 and 1.1 pF on x3, and writes one device for each finger. The
 benches simulate that netlist with the fingers of each device merged back into
