@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl layout extracted crossings logic-test model-test channel noise-contributions signoff test clean python-plot python-test
+.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow channel noise-contributions signoff test clean python-plot python-test
 
 all: rtl layout extracted
 
@@ -54,6 +54,7 @@ logic-test: $(RTL)
 # python packages, from the registry where missing
 python-test:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
 
 python-plot:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
@@ -61,6 +62,19 @@ python-plot:
 # measurement code against known answers
 model-test: python-test
 	$(PYTHON) -m pytest -q tests/model tests/tools
+
+# long model runs at one corner (level sweep, 80 ms spectrum, code step) from the
+# parameters that the model bench writes there
+MODEL_CORNER ?= tt
+MODEL_RUN := build/signoff/audiodac.sim.model/spec/model/$(MODEL_CORNER)
+model-long: layout extracted python-plot python-test
+	$(SIGNOFF) sim signoff/audiodac.toml model --corner $(MODEL_CORNER) --samples 0
+	$(PYTHON) model/sweep.py $(MODEL_RUN)/parameters.json --corner $(MODEL_CORNER) --work build/model_long \
+	  --table doc/model_long_run.rst --spectrum-png doc/model_spectrum.png --levels-png doc/model_levels.png
+
+# logic through the stock ORFS flow on ihp-sg13g2, figures on stdout
+flow:
+	$(PYTHON) flow/run.py
 
 # in-band noise by block at one corner, switch held high and low
 NOISE_CORNER ?= ss_hot

@@ -17,5 +17,13 @@ print sw_to_out_db
 ac lin 1 20k 20k
 let atten20k_db = db(v(xhigh.xcore.sw)) - db(v(out))
 print atten20k_db
+
+* response out over sw for the datasheet
+ac dec 20 10 20meg
+let response_db = db(v(out)) - db(v(xhigh.xcore.sw))
+let response_deg = cph(v(out)/v(xhigh.xcore.sw)) * 180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt response_db response_deg
 .endc
 .end

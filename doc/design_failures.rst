@@ -362,3 +362,86 @@ transient fallback for its operating point. Its first error filter also
 stopped on recoverable stepping warnings, and at ss_cold its operating point
 failed until the running state's levels and the flop state were given as
 hints.
+
+Model bench figures rounded by echo
+-----------------------------------
+The first model bench read a switch skew of exactly zero at tt, because
+ngspice's echo prints six significant digits, so both make delays read 2389 ps
+and each switch charge kept only 0.01 fC. The block decks now print their
+figures with numdgt at 12, and the skew is taken inside the deck.
+
+Model bench stopped by stepping warnings
+----------------------------------------
+The held filter deck stopped the model bench at every corner, because the
+bench took any log line with "failed" as an error and ngspice reports the
+gmin and source stepping that its operating point falls back from. Only lines
+that start with an error and failed measures now stop the bench. The same deck
+first could not find the board, because the project's benches include their
+parts from $ROOT, which the bench now sets for ngspice.
+
+Model in Icarus
+---------------
+Icarus refused the model's random-number functions with inout arguments, and
+a case statement on a string plusarg never matched. The generator's state
+now lives in the noise model, and the model's mode is one of three plusargs.
+
+Switch charge and the time step
+-------------------------------
+On the schematic switch at tt the skew from the crossings read 6.9, 7.9 and
+10.7 ps with maximum steps of 0.5, 0.2 and 0.05 ns, and the charge difference
+that acts as skew (Q01 + Q10 - Q00 - Q11) read -0.96, -0.82 and -0.77 fC. The
+model's switch deck keeps 0.2 ns, within about 0.05 fC (2 ps) of the finest
+run, and measures four periods from the fifth switch edge, where edges 9 to 13
+gave the same charges within 0.01 fC. The skew bench of the project's rows
+runs at 0.5 ns and carries the same few ps of integration error.
+
+Charge that acts as skew
+------------------------
+The charge difference Q01 + Q10 - Q00 - Q11 of the schematic switch at tt is
+-0.82 fC, which is the charge of 29 ps of skew, while the crossings of sw give
+8 ps. The gap and the edges' shapes add to what the crossings show, so the
+model takes the charges as measured and moves only the rising edge's charge
+by the difference between the skew it takes and the crossings' skew.
+
+THD counted the noise under the harmonics
+-----------------------------------------
+The first THD summed the window's main lobes at every harmonic in the band,
+171 of the 400 bins, so at -3 dBFS it carried 43 % of the in-band noise and
+read -85.9 dB at tt where the harmonics alone give -88.2 dB. The lobes are now
+taken less the noise floor under them, and THD is reported only where they
+stand three standard deviations of that floor clear of it.
+
+Switch-driver fault too weak
+----------------------------
+The first switch-driver fault cut the p side's break pull-up (xmpg) from
+10 um to 2.4 um, the least that its eight fingers allow. The skew moved by
+21 ps and the SNDR at tt rose to 85.1 dB, because the break still ended inside
+the gap. A tenfold length did not fit the drawn switch's columns. The fault
+now draws the n side's break pull-up on na (xmpn3) at 0.3 um, so the n switch
+opens after the gap and the charge that acts as skew grows to -5.2 fC on the
+schematic.
+
+Logic bench in Icarus
+---------------------
+Icarus refused a force on the CIC output, a variable driven by a port, so the
+bench forces the modulator's input instead, and the reference model follows
+the forced value, because the force reaches both. The reset bench counted a
+falling edge when clk went from x to 0, so clk starts at 0 where it is
+declared.
+
+Clock-stop test stopped late
+----------------------------
+The short clock-stop test's generator finished the half period in progress
+after the stop, so the case named for a clock stopped high dropped enable with
+clk low, and the other way round. The generator now stops at once.
+
+Logic flow front end and clock gate
+-----------------------------------
+Yosys's default reader stopped at the modulator's typed function return, so
+the flow reads the RTL through slang. slang maps the clock gate latch's
+asynchronous clear into its gate input, and OpenSTA then checked clear_n as a
+clock-gating signal and the flow inserted about 150 hold buffers on enable
+(hold slack -9.18 ns slow, -54.66 ns fast). The flow drops that inferred check
+at every stage, because ORFS rewrites the SDC between stages without it. A
+data check built at the dac_clk AND gate paired the wrong edges and read
+-89 ns, so that gate's timing is left open in signoff/pending.

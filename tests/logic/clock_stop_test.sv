@@ -14,11 +14,15 @@ module clock_stop_test;
 
     bit running = 1'b1;
 
+    // the stop takes effect at once, not after the half period in progress
     always begin
-        if (running)
-            #(CLOCK_PERIOD / 2) clk = ~clk;
-        else
+        if (running) begin
+            #(CLOCK_PERIOD / 2);
+            if (running)
+                clk = ~clk;
+        end else begin
             @(running);
+        end
     end
 
     logic [5:0] channel;

@@ -1,0 +1,663 @@
+gaspless-audiodac
+=================
+
+gaspless-audiodac is one audio output channel for a broadcast radio receiver
+chip on IHP SG13G2. It is delivered as an analog hard macro (``audiodac``) and
+a block of synthesised logic (``audiodac_logic``). The logic runs from 1.2 V
+on sg13g2_stdcell, interpolates 16-bit samples at 44.1 kHz by 128 in a
+three-stage CIC filter and feeds a second-order single-bit Boser-Wooley
+modulator clocked at 5.6448 MHz. Six level shifters carry its outputs into the
+3.3 V analog section on sg13_hv devices. There a CMOS switch retimes the bit
+stream on the falling clock edge and connects R1 to vrefp or vrefn, and a
+Tow-Thomas active-RC biquad with a real double pole at 44.1 kHz, built from
+three two-stage Miller op-amps, removes the shaped quantization noise and
+drives the line output.
+
+::
+
+                1.2 V logic (sg13g2_stdcell)        level shifters           3.3 V analog (sg13_hv)
+    sample[15:0] -> CIC x128 -> modulator -> data ---> ls -+
+    clk ---------->  3 stages    2nd order  dac_clk -> ls -+-> dac_switch -> sw -R1-> x1 [OA1] v1 -R2-> x2 [OA2] v2 = out -> 10k || 100p
+    enable ------> sequencer --------------- sw_en --> ls -+   (retimed on the  C1 || R4 (v1..x1)  C2 (v2..x2)   |
+    sample_load <-            -------------- bias_en -> ls -> bias -> OA1..OA3  falling clock edge)  x1 <-R3- v3 [OA3] x3 <-R5- v2
+                              -------------- drive_en -> ls -> OA2 output stage                    (R6 from v3 to x3)
+                              -------------- clamp ---> ls -> clamp: out to vcm, C1 and C2 shorted
+
+Features
+--------
+
+The output is single-ended about VCM. The filter has unity DC gain from the
+switch average to the output, so a code of n gives out = VCM + n/32768 x
+(vrefp - VCM), and full scale is VCM +- 1.0 V with the specified references.
+The main figure is in-band output noise, 15.95 uVrms from 20 Hz to 20 kHz at
+typical (Electrical characteristics). Nothing is trimmed.
+
+The channel has a power-down state in which the switch is open on both sides,
+the bias and op-amps are off and a clamp holds the output at VCM. It wakes
+without a click. A sequencer raises the bias, the switch and then OA2's output
+stage in turn and releases the clamp 128 clocks (22.7 us) after wake-up
+starts, while the modulator idles in its 1010 limit cycle, so the output
+leaves VCM only by the filter's own offset.
+
+The filter core (the switch, the three op-amps, the resistor array and the
+capacitor array) is drawn from the kit's PCells, and the channel's figures
+below are simulated on its extracted layout where the Netlist column says so.
+
+Pins
+----
+
+The macro's pins are the ports of ``audiodac`` in circuits/audiodac.sp. Its six
+logic inputs are driven only by the outputs of the same name of
+``audiodac_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - avdd
+     - supply
+     - 3.3 V
+     - analog supply of the shifters, switch, bias, op-amps and clamp
+   * - dvdd
+     - supply
+     - 1.2 V
+     - supply of the logic-side buffers and the shifters' inputs
+   * - vss
+     - ground
+     - both
+     - common ground of both domains, and the body of the resistor array
+   * - vrefp
+     - input
+     - 3.3 V analog
+     - positive reference, VCM + 1.0 V, connected to R1 while data is 1
+   * - vrefn
+     - input
+     - 3.3 V analog
+     - negative reference, VCM - 1.0 V, connected to R1 while data is 0
+   * - vcm
+     - input
+     - 3.3 V analog
+     - mid-supply reference of the three op-amps and of the clamp
+   * - out
+     - output
+     - 3.3 V analog
+     - line output about VCM, OA2's output
+   * - data
+     - input
+     - 1.2 V logic
+     - bit stream, retimed by the switch on the falling edge of dac_clk
+   * - dac_clk
+     - input
+     - 1.2 V logic
+     - 5.6448 MHz clock of the switch, gated by sw_en
+   * - sw_en
+     - input
+     - 1.2 V logic
+     - high lets the switch close, low opens both sides
+   * - bias_en
+     - input
+     - 1.2 V logic
+     - high starts the bias and the op-amps' first stages
+   * - drive_en
+     - input
+     - 1.2 V logic
+     - high turns on OA2's output stage
+   * - clamp
+     - input
+     - 1.2 V logic
+     - high ties out to vcm and shorts C1 and C2
+
+The logic's ports are those of ``audiodac_logic`` in rtl/audiodac_logic.sv.
+Every port is in the dvdd domain and every flip-flop is clocked by clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 60
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - clk
+     - input
+     - 1.2 V logic
+     - 5.6448 MHz clock (128 x 44.1 kHz)
+   * - rst_n
+     - input
+     - 1.2 V logic
+     - asynchronous reset, active low, forces the power-down state
+   * - enable
+     - input
+     - 1.2 V logic
+     - channel enable. The rising edge is synchronised to clk, and low
+       clears the sequencer to power-down without a clock
+   * - sample[15:0]
+     - input
+     - 1.2 V logic
+     - two's complement sample, taken at the clk edge that ends the
+       sample_load cycle
+   * - sample_load
+     - output
+     - 1.2 V logic
+     - one-clock strobe every 128 clocks while the channel is awake
+   * - data, dac_clk, sw_en, bias_en, drive_en, clamp
+     - output
+     - 1.2 V logic
+     - to the macro's pins of the same name. data and dac_clk are held low
+       while sw_en is low
+
+Operating conditions
+--------------------
+
+These are the conditions of the specification, under which every figure of
+this datasheet was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -25
+     -
+     - 125
+     - C
+   * - vcm
+     -
+     - avdd/2
+     -
+     - V
+   * - vrefp, vrefn
+     -
+     - VCM +- 1.0
+     -
+     - V
+   * - Load at out
+     -
+     - 10 kOhm || 100 pF
+     -
+     -
+   * - clk
+     -
+     - 5.6448
+     -
+     - MHz
+   * - Samples
+     -
+     - 16-bit at 44.1
+     -
+     - kHz
+
+The sign-off corners pair the supplies and temperature with the kit's
+process and passive corners as follows. Typical figures are those at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - avdd (V)
+     - dvdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 3.0
+     - 1.08
+     - 125
+     - wcs
+   * - ff_cold
+     - ff
+     - 3.6
+     - 1.32
+     - -25
+     - bcs
+   * - ss_cold
+     - ss
+     - 3.0
+     - 1.08
+     - -25
+     - wcs
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four corners, and a row run at tt alone has a
+typical figure only. The transistor figures were printed by one ``.ci/run``
+on a clean clone of commit fe0bb95 on 8 cores, the run that the README's
+Results section reports, and are copied from there. The response at 20 kHz
+comes from the datasheet runs of the atten bench described under Curves. In
+the Netlist column, extracted means the filter core and switch from their
+extracted layout with the level shifters, bias, clamp and logic buffers as
+schematics and the logic as RTL in d_cosim, and schematic means that the row's
+bench uses schematics alone. The rows for SNDR, THD, model agreement, the
+logic's bench and reset test, the flow's slack and route violations and the
+logic's power are empty, because the model bench and the flow add them, and
+they will be filled in from a later CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 16 12 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Netlist
+     - Run
+   * - In-band output noise, 20 Hz to 20 kHz, switch held, .noise estimate
+       (uVrms)
+     - 13.87
+     - 15.95
+     - 19.15
+     - at most 24
+     - extracted
+     - CI fe0bb95
+   * - In-band output noise at tt, stretch goal (uVrms)
+     -
+     - 15.95
+     -
+     - at most 14, not met
+     - extracted
+     - CI fe0bb95
+   * - Output change, code step from mid-scale to half scale (V)
+     - 0.4981
+     - 0.5006
+     - 0.5006
+     - 0.495 to 0.505
+     - extracted
+     - CI fe0bb95
+   * - Output change under mismatch, 8 seeds at tt (V)
+     - 0.4993
+     -
+     - 0.5019
+     - 0.495 to 0.505
+     - extracted
+     - CI fe0bb95
+   * - Supply power at mid-scale, avdd and dvdd pins (mW)
+     -
+     - 3.16
+     -
+     - at most 3.8 at tt
+     - extracted
+     - CI fe0bb95
+   * - Attenuation, sw to out at 5.6448 MHz (dB)
+     - 76.1
+     - 78.7
+     - 81.0
+     - at least 70
+     - extracted
+     - CI fe0bb95
+   * - Response, out over sw at 20 kHz (dB)
+     - -2.17
+     - -1.47
+     - -0.98
+     - none
+     - extracted
+     - datasheet runs
+   * - Wake-up, enable edge to within 1 mV of the settled output (us)
+     - 30.7
+     - 35.5
+     - 45.5
+     - at most 50
+     - extracted
+     - CI fe0bb95
+   * - Wake-up pop, peak (mV)
+     - 3.1
+     - 3.6
+     - 5.0
+     - at most 20
+     - extracted
+     - CI fe0bb95
+   * - Wake-up pop under mismatch, 8 seeds at tt (mV)
+     - 3.0
+     -
+     - 8.1
+     - at most 20
+     - extracted
+     - CI fe0bb95
+   * - Power-down current from avdd at 125 C, logic clocked (uA)
+     - 0.017
+     - 0.029
+     - 0.063
+     - at most 2
+     - extracted
+     - CI fe0bb95
+   * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
+     - 0.017
+     - 0.028
+     - 0.061
+     - at most 2
+     - extracted
+     - CI fe0bb95
+   * - Phase margin of OA1 in the filter loop (deg)
+     - 112.2
+     - 112.9
+     - 115.2
+     - at least 45
+     - extracted
+     - CI fe0bb95
+   * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
+     - 68.5
+     - 71.2
+     - 73.8
+     - at least 45
+     - extracted
+     - CI fe0bb95
+   * - Phase margin of OA3 in the filter loop (deg)
+     - 75.2
+     - 78.5
+     - 84.4
+     - at least 45
+     - extracted
+     - CI fe0bb95
+   * - Bias start-up, enable to within 10% of the reference current (us)
+     - 2.0
+     - 2.6
+     - 3.5
+     - at most 10
+     - schematic
+     - CI fe0bb95
+   * - Switch edge skew, rise minus fall delay (ps)
+     - -4.3
+     - -0.4
+     - +3.2
+     - within 15, project row
+     - extracted switch
+     - CI fe0bb95
+   * - Switch edge skew under mismatch, 8 seeds at each corner (ps)
+     - -8.7
+     -
+     - +7.7
+     - within 15, project row
+     - extracted switch
+     - CI fe0bb95
+   * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
+     -
+     -
+     -
+     - at least 82
+     - model
+     -
+   * - THD, 1 kHz at -3 dBFS (dB)
+     -
+     -
+     -
+     - at most -90, stretch goal
+     - model
+     -
+   * - Model against transistors, attenuation at 20 kHz (dB)
+     -
+     -
+     -
+     - within 0.2
+     - model
+     -
+   * - Logic bench, mismatches against the reference
+     -
+     -
+     -
+     - 0
+     - RTL
+     -
+   * - Logic outputs unknown after reset, Icarus
+     -
+     -
+     -
+     - 0
+     - RTL
+     -
+   * - Setup and hold slack of the logic, slow and fast corners, 5% derate
+       (ns)
+     -
+     -
+     -
+     - at least 0
+     - flow
+     -
+   * - Detailed-route violations of the logic
+     -
+     -
+     -
+     - 0
+     - flow
+     -
+   * - Logic power at 5.6448 MHz (mW)
+     -
+     -
+     -
+     - none
+     - flow estimate
+     -
+
+The noise is an estimate from .noise with the switch held high and then low,
+because ngspice has no periodic noise analysis. Where the operating point
+search leaves the retiming flip-flop in one state in both held copies, the
+two figures of a corner are for that one state, and the phase margins move
+with that state as well. In the datasheet runs at tt and ss_hot both copies
+reached their own state (out at VCM + 1.0 V and VCM - 1.0 V). The supply
+power is that of the avdd and dvdd pins with the logic as RTL, so it holds
+the kit buffers at dvdd but not the logic's own power.
+
+The in-band noise by block, from model/noise_contributions.py on a schematic
+run of the noise bench with the switch held high, as the README's Results
+section reports it, is given below in uVrms. The contributions add as powers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+   * - Resistors, thermal
+     - 14.68
+     - 17.49
+   * - OA1
+     - 4.74
+     - 6.05
+   * - OA2
+     - 2.45
+     - 3.17
+   * - OA3
+     - 2.37
+     - 3.02
+   * - Resistors, flicker
+     - 2.09
+     - 2.10
+   * - Bias
+     - 0.73
+     - 1.05
+   * - Total
+     - 15.95
+     - 19.16
+
+Not measured: clock jitter, supply and reference rejection, a load other
+than 10 kOhm || 100 pF, the output during power-down, and a wake-up that
+starts before the output has returned to VCM.
+
+Power-up and power-down
+-----------------------
+
+While enable or rst_n is low the channel is in power-down. A rising edge of
+enable passes two synchronising flip-flops, and the sequencer enters its wake
+state on the following clock. Times below count from the enable edge in
+clocks of 177.15 ns. The sequence is that of rtl/audiodac_sequencer.sv, and
+the clock counts are checked by the Icarus test sequencer_test (``make
+logic-test``, 52 checks passed in this tree).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 20 18
+
+   * - Event
+     - Clocks after enable
+     - Time after enable
+     - Source
+   * - enable rises, clamp high, switch open, bias off
+     - 0
+     - 0
+     -
+   * - bias_en and sw_en rise, CIC and modulator start in the 1010 pattern
+     - 2 to 3
+     - 0.35 to 0.53 us
+     - RTL, Icarus test
+   * - first dac_clk pulse at the switch
+     - 3 to 4
+     - 0.53 to 0.71 us
+     - RTL, Icarus test
+   * - bias reference current within 10% of its final value
+     -
+     - 2.0 to 3.5 us after bias_en
+     - startup bench, CI fe0bb95
+   * - drive_en rises, OA2's output stage on (80 clocks after bias_en)
+     - 82 to 83
+     - 14.5 to 14.7 us
+     - RTL, Icarus test
+   * - clamp falls, out released (128 clocks, 22.7 us after bias_en)
+     - 130 to 131
+     - 23.0 to 23.2 us
+     - RTL, Icarus test
+   * - out within 1 mV of its settled mid-scale value
+     -
+     - 30.7 to 45.5 us
+     - channel bench, CI fe0bb95
+
+The bias brings the op-amps' tails up over about a microsecond, so that the
+input pairs' gate charge does not kick vcm. OA2's first stage settles with
+both inputs held at VCM before its output stage is turned on, so little
+current flows into the clamp when drive_en rises.
+
+enable low clears the sequencer to power-down at once, with or without a
+running clock. sw_en, bias_en and drive_en fall, clamp rises, and data and
+dac_clk are held low. In RTL this is checked 1 ns after the edge (Icarus tests
+sequencer_test and clock_stop_test), and the level shifters add 0.8 to 2.8 ns
+(block bench, all four corners, as the README reports). Only leakage then
+flows from avdd, 0.017 to 0.063 uA at 125 C (table above). The power-down bench
+holds enable low from the start, so the transition from a running channel to
+power-down and the output's path back to VCM were not simulated.
+
+Curves
+------
+
+The response and noise curves come from the datasheet runs of ``make
+datasheet-plots``, which runs ``signoff sim signoff/audiodac.toml atten
+--corner C --samples 0`` at the four corners and the noise bench the same way
+at tt and ss_hot, and draws them with tools/plot_datasheet.py. They were run
+on commit f983bda with the atten bench's response sweep and the noise bench's
+spectrum output added. Their attenuation at 5.6448 MHz and in-band noise
+equal the CI run's figures.
+
+.. figure:: response.png
+
+   Response from the switch node sw to out at the four corners, extracted
+   core, with the band from 20 to 100 kHz beside it and the ideal double pole
+   at 44.1 kHz dashed.
+
+.. figure:: noise_spectrum.png
+
+   Output noise density with the switch held high at tt and ss_hot, .noise
+   estimate on the extracted core. The legend gives each run's in-band
+   figure.
+
+.. figure:: channel_tt.png
+
+   out through wake-up and the step from mid-scale to half scale at tt, whole
+   channel with the extracted core and the logic as RTL, from the tt channel
+   run of the CI run of commit fe0bb95, drawn by tools/plot_channel.py.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the real-number model, 1 kHz at -3 dBFS. The model
+   bench that writes it is not built yet.
+
+.. figure:: filter_core_layout.png
+
+   The drawn filter core, 795 um by 681 um (0.54 mm2), written by
+   layout/filter_core.py. The switch sits at the left edge beside R1's first
+   unit and OA2 at the right.
+
+Application notes
+-----------------
+
+References
+~~~~~~~~~~
+
+vrefp and vrefn set the full scale, and their noise and ripple reach out as
+the signal does. The benches drive every reference pin through 10 Ohm with
+10 pF at the pin for the pad, protection and trace, from sources that are
+otherwise noiseless, so the noise figures hold the 10 Ohm resistors' own
+noise and nothing of the reference circuit. A source of higher impedance or
+with less capacitance at the pin was not simulated. vcm must sit at
+mid-supply, where every bench puts it, and no other value was simulated. R1
+draws 1.0 V / 72.18 kOhm, about 13.9 uA, from the
+selected reference, in steps at the clock rate, and vcm carries no DC current
+while the clamp is open. These currents follow from the design values and were
+not measured. Each reference should be decoupled to vss at the pin.
+
+Load
+~~~~
+
+out drives 10 kOhm in parallel with 100 pF. The benches return the 10 kOhm to
+a separate mid-supply source and the 100 pF to ground, and OA2's phase margin
+is given for that load. A heavier resistor, more capacitance or a resistor
+returned to ground was not simulated. While the clamp is closed, out is tied
+to vcm.
+
+Supply sequencing
+~~~~~~~~~~~~~~~~~
+
+With dvdd absent, each level shifter powers up in its safe state from avdd
+alone: clamp high and every other line low, so the switch is open, the bias is
+off and out is clamped to vcm. The power-down bench ramps avdd over 10 us with
+dvdd at 0 and measures 0.017 to 0.061 uA at 125 C. dvdd may therefore follow
+avdd, and enable should stay low until both supplies and clk are stable.
+Other orders, such as dvdd before avdd, were not simulated.
+
+Clock
+~~~~~
+
+clk runs at 5.6448 MHz, 128 times the sample rate. The logic launches data on
+the rising edge and the switch retimes it on the falling edge of dac_clk, so
+the falling edge of clk sets every switching instant, and its jitter reaches
+the output directly. The benches drive clk from a pulse source through 50 Ohm
+with 1 ns edges and a 50% duty cycle. Jitter and other duty cycles were not
+simulated. If clk stops while the channel is awake, enable low still powers
+the channel down (Icarus test clock_stop_test).
+
+Sample interface
+~~~~~~~~~~~~~~~~
+
+sample_load is high for one clock every 128 clocks while the channel is awake,
+and sample is taken at the rising clk edge that ends that cycle. The host
+should change sample on that same edge, which gives it the whole sample period
+to settle. sample_load stays low in power-down, and the CIC and modulator are
+held until wake-up starts. The wake-up and pop figures were taken with sample
+at zero, so a host should present mid-scale until the clamp has released and
+the output has settled. The CIC completes a code step 256 clocks (45 us)
+after the sample that carries it is taken (Icarus test cic_step_test), and the
+filter's own settling follows.

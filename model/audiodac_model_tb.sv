@@ -1,0 +1,124 @@
+`timescale 1ns / 1ps
+
+// The landed logic drives the switch, noise and filter models. Modes, each a plusarg:
+//   +mode_tone  a sine of tone_dbfs at tone_hz as 16-bit samples
+//   +mode_step  mid-scale, then half scale from the first strobe after step_period
+//   +mode_sine  a sine of sine_volts at sine_hz straight into the filter, for its response
+// After record_start periods of the running switch, record_periods lines of
+// out at the end of each period and its mean over the period go to +output.
+module audiodac_model_tb;
+
+    import audiodac_model_pkg::*;
+
+    localparam real FULL_SCALE = 32768.0;
+    localparam real CLOCK_HALF_NS = 1.0e9 / 5.6448e6 / 2.0;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic enable = 1'b0;
+    logic signed [15:0] sample = 16'sd0;
+    logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
+
+    real switch_level, noise, filter_level, out, out_mean;
+    real sine_level;
+
+    typedef enum {TONE, STEP, SINE} mode_t;
+    mode_t mode;
+    string output_name;
+    int output_file;
+    longint record_start, record_periods, step_period;
+    real tone_hz, tone_amplitude, sine_hz, sine_volts, period;
+    longint sample_index = 0;
+    longint running_periods = 0;
+    longint recorded = 0;
+
+    audiodac_logic logic_core (.*);
+    audiodac_switch_model switch_model (.dac_clk, .data, .sw_en, .level(switch_level));
+    audiodac_noise_model noise_model (.clk(dac_clk), .noise);
+    audiodac_filter_model filter_model (.clk(dac_clk), .level(filter_level), .noise, .out, .out_mean);
+
+    always #(CLOCK_HALF_NS) clk = ~clk;
+
+    always @* filter_level = (mode == SINE) ? sine_level : switch_level;
+
+    function automatic logic signed [15:0] quantize(input real value);
+        real rounded;
+        rounded = (value >= 0.0) ? $floor(value + 0.5) : -$floor(-value + 0.5);
+        if (rounded > 32767.0)
+            rounded = 32767.0;
+        if (rounded < -32768.0)
+            rounded = -32768.0;
+        return 16'(int'(rounded));
+    endfunction
+
+    initial begin
+        if ($test$plusargs("mode_tone"))
+            mode = TONE;
+        else if ($test$plusargs("mode_step"))
+            mode = STEP;
+        else if ($test$plusargs("mode_sine"))
+            mode = SINE;
+        else
+            $fatal(1, "no mode given");
+        if (!$value$plusargs("output=%s", output_name))
+            $fatal(1, "output missing");
+        period = parameter_value("period");
+        record_start = longint'(parameter_value("record_start"));
+        record_periods = longint'(parameter_value("record_periods"));
+        case (mode)
+            TONE: begin
+                tone_hz = parameter_value("tone_hz");
+                tone_amplitude = FULL_SCALE * 10.0 ** (parameter_value("tone_dbfs") / 20.0);
+            end
+            STEP: step_period = longint'(parameter_value("step_period"));
+            SINE: begin
+                sine_hz = parameter_value("sine_hz");
+                sine_volts = parameter_value("sine_volts");
+            end
+        endcase
+        sine_level = 0.0;
+        output_file = $fopen(output_name, "w");
+        if (output_file == 0)
+            $fatal(1, "cannot write %s", output_name);
+
+        #(10 * CLOCK_HALF_NS) rst_n = 1'b1;
+        #(4 * CLOCK_HALF_NS) enable = 1'b1;
+    end
+
+    // next sample after each strobe
+    always @(posedge clk)
+        if (sample_load) begin
+            sample_index <= sample_index + 1;
+            case (mode)
+                TONE: sample <= quantize(tone_amplitude
+                    * $sin(2.0 * 3.141592653589793 * tone_hz * (sample_index + 1) * 128.0 * period));
+                STEP: begin
+                    if (running_periods >= step_period && sample == 16'sd0)
+                        $display("step_taken_period = %0d", running_periods);
+                    sample <= (running_periods >= step_period) ? 16'sd16384 : 16'sd0;
+                end
+                default: sample <= 16'sd0;
+            endcase
+        end
+
+    // the sine is taken at the middle of the period that it is held for
+    always @(negedge dac_clk)
+        if (sw_en) begin
+            if (mode == SINE)
+                sine_level <= sine_volts
+                    * $sin(2.0 * 3.141592653589793 * sine_hz * (running_periods + 0.5) * period);
+            running_periods <= running_periods + 1;
+        end
+
+    // record after the filter has taken the period just ended
+    always @(posedge dac_clk)
+        if (sw_en && running_periods > record_start) begin
+            $fwrite(output_file, "%.12e %.12e\n", out, out_mean);
+            recorded++;
+            if (recorded == record_periods) begin
+                $fclose(output_file);
+                $finish;
+            end
+        end
+
+endmodule

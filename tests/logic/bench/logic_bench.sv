@@ -1,0 +1,406 @@
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    localparam realtime CLOCK_PERIOD = 177.154ns;
+    localparam int SAMPLE_CLOCKS = 128;
+    localparam int SHOWN_PER_CASE = 5;
+    localparam int WATCHDOG_CLOCKS = 400000;
+
+    // fixed seeds
+    localparam int SEED_RANDOM_CODES = 1;
+    localparam int SEED_RANDOM_HALF_SCALE = 2;
+    localparam int SEED_ENABLE_TOGGLING = 3;
+
+    logic clk;
+    logic rst_n;
+    logic enable;
+    logic [15:0] sample;
+    logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
+
+    audiodac_logic dut (.*);
+
+    logic expected_sample_load, expected_data, expected_dac_clk;
+    logic expected_sw_en, expected_bias_en, expected_drive_en, expected_clamp;
+    int expected_interpolated;
+    int saturated_clocks;
+
+    audiodac_reference reference (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .enable           (enable),
+        .sample           (sample),
+        .sample_load      (expected_sample_load),
+        .data             (expected_data),
+        .dac_clk          (expected_dac_clk),
+        .sw_en            (expected_sw_en),
+        .bias_en          (expected_bias_en),
+        .drive_en         (expected_drive_en),
+        .clamp            (expected_clamp),
+        .interpolated     (expected_interpolated),
+        .saturated_clocks (saturated_clocks)
+    );
+
+    // clock generator
+    // a stop takes effect at once, so the clock stays at the level it has when stopped
+    bit clock_running = 1'b0;
+
+    always begin
+        #(CLOCK_PERIOD / 2);
+        if (clock_running)
+            clk = ~clk;
+    end
+
+    // case bookkeeping
+    string case_name = "start";
+    int case_looks;
+    int case_mismatches;
+    int case_saturated;
+    int failures = 0;
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_looks = 0;
+        case_mismatches = 0;
+        case_saturated = saturated_clocks;
+    endtask
+
+    task automatic end_case();
+        $display("%s %s: %0d mismatches in %0d looks, %0d clocks saturated",
+                 case_mismatches == 0 ? "pass" : "FAIL", case_name, case_mismatches, case_looks,
+                 saturated_clocks - case_saturated);
+    endtask
+
+    task automatic mismatch(input string what, input string got, input string expected);
+        if (case_mismatches < SHOWN_PER_CASE)
+            $display("mismatch %s at %0.3f ns: %s got %s expected %s", case_name, $realtime, what, got, expected);
+        case_mismatches++;
+        failures++;
+    endtask
+
+    task automatic compare_bit(input string what, input logic got, input logic expected);
+        if (got !== expected)
+            mismatch(what, $sformatf("%b", got), $sformatf("%b", expected));
+    endtask
+
+    // every output and the CIC output against the reference
+    task automatic look();
+        logic [15:0] expected_cic = expected_interpolated[15:0];
+        case_looks++;
+        compare_bit("sample_load", sample_load, expected_sample_load);
+        compare_bit("data", data, expected_data);
+        compare_bit("dac_clk", dac_clk, expected_dac_clk);
+        compare_bit("sw_en", sw_en, expected_sw_en);
+        compare_bit("bias_en", bias_en, expected_bias_en);
+        compare_bit("drive_en", drive_en, expected_drive_en);
+        compare_bit("clamp", clamp, expected_clamp);
+        if (dut.interpolated !== expected_cic)
+            mismatch("interpolated", $sformatf("%0d", dut.interpolated), $sformatf("%0d", expected_interpolated));
+    endtask
+
+    always @(posedge clk) #1 look();
+    always @(negedge clk) #1 look();
+
+    // stimulus helpers
+    // waits follow the reference, so that a broken design cannot stall the cases
+    task automatic clocks(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic after_strobe();
+        do @(posedge clk); while (expected_sample_load !== 1'b1);
+        @(negedge clk);
+    endtask
+
+    task automatic wake_to_run();
+        @(negedge clk) enable = 1'b1;
+        clocks(140);
+    endtask
+
+    task automatic drop_enable();
+        @(negedge clk) enable = 1'b0;
+        clocks(4);
+    endtask
+
+    task automatic hold_code(input logic signed [15:0] code, input int sample_periods);
+        after_strobe();
+        sample = code;
+        repeat (sample_periods) after_strobe();
+    endtask
+
+    // 1010 as the analog side retimes it, on the falling edge of dac_clk, from enable
+    task automatic expect_idle(input int pulses);
+        logic expected = 1'b1;
+        @(negedge clk) enable = 1'b1;
+        for (int pulse = 0; pulse < pulses; pulse++) begin
+            @(negedge expected_dac_clk);
+            if (data !== expected)
+                mismatch($sformatf("idle bit %0d", pulse), $sformatf("%b", data), $sformatf("%b", expected));
+            expected = ~expected;
+        end
+    endtask
+
+    // the code changes right after one strobe and is taken at the next
+    task automatic step_latency(input logic signed [15:0] code);
+        int settle = -1;
+        int wrong = 0;
+        after_strobe();
+        sample = code;
+        do @(posedge clk); while (expected_sample_load !== 1'b1);
+        for (int clock = 1; clock <= 3 * SAMPLE_CLOCKS + 256; clock++) begin
+            @(posedge clk) #1;
+            if (dut.interpolated === code && settle < 0)
+                settle = clock;
+            if (settle >= 0 && dut.interpolated !== code)
+                wrong++;
+        end
+        if (settle != 256)
+            mismatch($sformatf("clocks to reach %0d", code), $sformatf("%0d", settle), "256");
+        if (wrong != 0)
+            mismatch($sformatf("clocks off %0d after it", code), $sformatf("%0d", wrong), "0");
+    endtask
+
+    // stop clk at a level while data is high, then drop enable with no clock
+    task automatic stop_and_drop(input logic level);
+        if (level)
+            do @(posedge clk) #1; while (expected_data !== 1'b1);
+        else
+            do @(negedge clk) #1; while (expected_data !== 1'b1);
+        clock_running = 1'b0;
+        #300;
+        look();
+        if (clk !== level || expected_clamp !== 1'b0)
+            mismatch("clock stop", $sformatf("clk %b clamp %b", clk, expected_clamp), $sformatf("clk %b clamp 0", level));
+        #200 enable = 1'b0;
+        #1 look();
+        #100 look();
+        #1000 look();
+        clock_running = 1'b1;
+        clocks(20);
+    endtask
+
+    // full-scale steps straight into the modulator, past the CIC, to reach the first
+    // integrator's limits, which the CIC's slow edges never do
+    logic signed [15:0] forced_code;
+
+    task automatic force_modulator(input logic signed [15:0] code, input int clock_count);
+        @(negedge clk);
+        forced_code = code;
+        force dut.modulator.u = forced_code;
+        reference.forced_input = code;
+        reference.force_input = 1'b1;
+        reference.refresh();
+        clocks(clock_count);
+    endtask
+
+    task automatic release_modulator();
+        @(negedge clk);
+        release dut.modulator.u;
+        reference.force_input = 1'b0;
+        reference.refresh();
+    endtask
+
+    int seed;
+
+    // clocks after bias_en, on both sides of drive_en and of the release
+    int wake_drops [5] = '{20, 79, 80, 81, 127};
+
+    task automatic random_codes(input int sample_periods);
+        repeat (sample_periods * SAMPLE_CLOCKS) begin
+            @(negedge clk);
+            sample = $random(seed);
+        end
+    endtask
+
+    task automatic random_half_scale(input int sample_periods);
+        repeat (sample_periods) begin
+            after_strobe();
+            sample = $random(seed) % 16384;
+        end
+    endtask
+
+    // a random point of the clock period, kept 5 ns from either clock edge
+    task automatic random_moment();
+        @(posedge clk);
+        #(($unsigned($random(seed)) % 2) * CLOCK_PERIOD / 2 + 5 + $unsigned($random(seed)) % 78);
+    endtask
+
+    task automatic random_enable(input int toggles);
+        repeat (toggles) begin
+            random_moment();
+            enable = 1'b1;
+            clocks($unsigned($random(seed)) % 300);
+            random_moment();
+            enable = 1'b0;
+            clocks($unsigned($random(seed)) % 6);
+        end
+    endtask
+
+    initial begin
+        #(WATCHDOG_CLOCKS * CLOCK_PERIOD);
+        $display("watchdog: the cases did not end within %0d clocks", WATCHDOG_CLOCKS);
+        $finish(0);
+    end
+
+    initial begin
+        #2;
+        clk = 1'b0;
+        rst_n = 1'b0;
+        enable = 1'b0;
+        sample = 16'sd0;
+        clock_running = 1'b1;
+
+        begin_case("reset_and_off");
+        clocks(5);
+        @(negedge clk) rst_n = 1'b1;
+        sample = 16'sd12345;
+        clocks(40);
+        sample = 16'sd0;
+        end_case();
+
+        begin_case("idle_after_reset");
+        expect_idle(1024);
+        end_case();
+
+        begin_case("step_latency");
+        step_latency(16'sd16384);
+        step_latency(-16'sd10923);
+        step_latency(16'sd32767);
+        step_latency(-16'sd32768);
+        step_latency(16'sd0);
+        end_case();
+
+        begin_case("random_codes");
+        seed = SEED_RANDOM_CODES;
+        random_codes(64);
+        end_case();
+
+        begin_case("random_half_scale");
+        seed = SEED_RANDOM_HALF_SCALE;
+        random_half_scale(64);
+        end_case();
+
+        begin_case("full_scale_steps");
+        repeat (2) begin
+            hold_code(-16'sd32768, 6);
+            hold_code(16'sd32767, 6);
+        end
+        hold_code(16'sd0, 4);
+        end_case();
+
+        begin_case("overload_sustained");
+        hold_code(16'sd32767, 24);
+        hold_code(-16'sd32768, 24);
+        hold_code(16'sd0, 8);
+        end_case();
+
+        begin_case("overload_square");
+        repeat (8) begin
+            hold_code(16'sd32767, 8);
+            hold_code(-16'sd32768, 8);
+        end
+        hold_code(16'sd0, 8);
+        end_case();
+
+        begin_case("overload_forced_input");
+        repeat (4) begin
+            force_modulator(16'sd32767, 64);
+            force_modulator(-16'sd32768, 64);
+        end
+        force_modulator(16'sd0, 64);
+        release_modulator();
+        clocks(8);
+        end_case();
+
+        begin_case("enable_short");
+        drop_enable();
+        for (int width = 1; width <= 6; width++) begin
+            @(negedge clk) enable = 1'b1;
+            clocks(width);
+            @(negedge clk) enable = 1'b0;
+            clocks(3);
+        end
+        end_case();
+
+        begin_case("enable_dropped_in_wake");
+        sample = 16'sd8000;
+        foreach (wake_drops[index]) begin
+            @(negedge clk) enable = 1'b1;
+            wait (expected_bias_en === 1'b1);
+            clocks(wake_drops[index]);
+            #40 enable = 1'b0;
+            clocks(3);
+        end
+        end_case();
+
+        begin_case("enable_dropped_in_run");
+        sample = -16'sd8000;
+        wake_to_run();
+        clocks(500);
+        #60 enable = 1'b0;
+        clocks(3);
+        wake_to_run();
+        clocks(300);
+        // a 20 ns low pulse inside one clock period
+        @(posedge clk) #30 enable = 1'b0;
+        #20 enable = 1'b1;
+        clocks(400);
+        end_case();
+
+        begin_case("enable_long");
+        sample = 16'sd20000;
+        drop_enable();
+        wake_to_run();
+        clocks(4000);
+        end_case();
+
+        begin_case("enable_random");
+        seed = SEED_ENABLE_TOGGLING;
+        sample = 16'sd4000;
+        random_enable(40);
+        end_case();
+
+        begin_case("clock_stopped_high");
+        sample = 16'sd16384;
+        enable = 1'b0;
+        clocks(3);
+        wake_to_run();
+        clocks(600);
+        stop_and_drop(1'b1);
+        end_case();
+
+        begin_case("clock_stopped_low");
+        sample = -16'sd12000;
+        wake_to_run();
+        clocks(600);
+        stop_and_drop(1'b0);
+        sample = 16'sd0;
+        expect_idle(256);
+        drop_enable();
+        end_case();
+
+        begin_case("idle_after_enable");
+        sample = 16'sd16384;
+        wake_to_run();
+        clocks(2000);
+        drop_enable();
+        sample = 16'sd0;
+        expect_idle(1024);
+        drop_enable();
+        end_case();
+
+        begin_case("reset_in_run");
+        sample = 16'sd16384;
+        wake_to_run();
+        clocks(300);
+        #50 rst_n = 1'b0;
+        clocks(3);
+        @(negedge clk) rst_n = 1'b1;
+        clocks(300);
+        end_case();
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
