@@ -122,23 +122,36 @@ def second_pole(ugf_hz, pole1_hz, lag_deg, name):
     return ugf_hz / math.tan(rest)
 
 
-def skew_used(skew_ps):
-    """The larger of the corner's skew and the row's bound, with the corner's sign."""
-    sign = -1.0 if skew_ps < 0 else 1.0
-    return sign * max(abs(skew_ps), SKEW_BOUND_PS)
-
-
-def switch_charges(switch, skew_ps):
-    """Charge per pair of bits, the rising edge moved to the skew the model takes.
-
-    A rising edge later by dt removes (Q11 - Q00) / T times dt from the 01 period.
-    """
+def measured_charges(switch):
     charges = {pair: switch[f"charge_{pair}_pc"] * 1e-12 for pair in ("00", "01", "10", "11")}
     if not charges["11"] > 0 > charges["00"]:
         raise BenchError(f"switch charges {charges} do not have the two signs of the two sides")
-    extra = (skew_used(skew_ps) - skew_ps) * 1e-12
-    charges["01"] -= (charges["11"] - charges["00"]) / PERIOD * extra
     return charges
+
+
+def skew_used(charges, skew_ps):
+    """The corner's skew, or where it lies within the row's bound, the bound.
+
+    The bound is taken on the side that leaves the larger charge error
+    Q01 + Q10 - Q00 - Q11, because near zero the sign of the crossings' skew
+    says nothing about the side a mismatch seed moves it to.
+    """
+    if abs(skew_ps) >= SKEW_BOUND_PS:
+        return skew_ps
+    rate = (charges["11"] - charges["00"]) / PERIOD
+    error = charges["01"] + charges["10"] - charges["00"] - charges["11"]
+    return max((SKEW_BOUND_PS, -SKEW_BOUND_PS),
+               key=lambda bound: abs(error - rate * (bound - skew_ps) * 1e-12))
+
+
+def switch_charges(charges, skew_ps, used_ps):
+    """Charge per pair of bits, the rising edge moved from the measured skew to the one used.
+
+    A rising edge later by dt removes (Q11 - Q00) / T times dt from the 01 period.
+    """
+    moved = dict(charges)
+    moved["01"] -= (charges["11"] - charges["00"]) / PERIOD * (used_ps - skew_ps) * 1e-12
+    return moved
 
 
 def fit_noise(frequencies, density, parameters):
@@ -225,7 +238,9 @@ def main():
     if abs(switch["measured_period_ns"] * 1e-9 / PERIOD - 1) > 1e-3:
         raise BenchError(f"switch deck clock period {switch['measured_period_ns']} ns")
     skew_ps = switch["skew_ps"]
-    charges = switch_charges(switch, skew_ps)
+    measured = measured_charges(switch)
+    used_ps = skew_used(measured, skew_ps)
+    charges = switch_charges(measured, skew_ps, used_ps)
 
     parameters = {"period": PERIOD}
     for name, count in UNITS_IN_R.items():
@@ -258,9 +273,7 @@ def main():
     tone, _ = run_model(folder, parameters, "tone",
                      {"tone_hz": TONE_HZ, "tone_dbfs": TONE_DBFS,
                       "record_start": TONE_SETTLE, "record_periods": TONE_RECORD}, TONE_RECORD)
-    sndr, thd = measure.sndr_thd(tone[:, 1], CLOCK_HZ, TONE_HZ)
-    if thd is None:
-        raise BenchError("no harmonic of the tone stands above the noise floor")
+    sndr, thd, thd_floor = measure.sndr_thd(tone[:, 1], CLOCK_HZ, TONE_HZ)
     quiet = {**parameters, "noise_white": 0.0, "noise_flicker": 0.0}
     sine, _ = run_model(folder, quiet, "sine",
                      {"sine_hz": SINE_HZ, "sine_volts": SINE_VOLTS,
@@ -268,12 +281,15 @@ def main():
     atten_model = 20 * math.log10(SINE_VOLTS / measure.tone_amplitude(sine[:, 0], CLOCK_HZ, SINE_HZ))
 
     print(f"sndr_db = {sndr:.2f}")
-    print(f"thd_db = {thd:.2f}")
+    # where no harmonic stands clear of the noise, the figure is the floor it lies under
+    print(f"thd_db = {thd if thd is not None else thd_floor:.2f}")
+    print(f"thd_under_noise_floor = {int(thd is None)}")
     print(f"atten20k_error_db = {abs(atten_model - held['atten20k_db']):.4f}")
     print(f"atten20k_model_db = {atten_model:.4f}")
     print(f"atten20k_transistor_db = {held['atten20k_db']:.4f}")
     print(f"skew_ps = {skew_ps:.2f}")
-    print(f"skew_used_ps = {skew_used(skew_ps):.2f}")
+    print(f"skew_used_ps = {used_ps:.2f}")
+    print(f"charge_error_fc = {(charges['01'] + charges['10'] - charges['00'] - charges['11']) * 1e15:.3f}")
     print(f"noise_uvrms = {noise_uvrms:.3f}")
     print(f"model_noise_uvrms = {model_noise_uvrms(parameters, white, flicker):.3f}")
     for k in (1, 2):

@@ -30,12 +30,12 @@ def _tone_bin(samples, rate_hz, tone_hz):
 
 
 def sndr_thd(samples, rate_hz, tone_hz, band_hz=BAND_HZ):
-    """SNDR and THD in dB of a coherent tone, noise and distortion in band_hz.
+    """SNDR, THD and the least THD that can be told from noise, in dB, of a coherent tone.
 
     The tone and each harmonic take the main lobe of the window. Bins below the
     band and the lobe around DC are left out of the noise, which is scaled back
     to the whole band from its mean power per bin. THD is None where the
-    harmonics do not stand clear of that floor.
+    harmonics do not stand clear of that floor, and thd_floor is that limit.
     """
     samples, tone = _tone_bin(samples, rate_hz, tone_hz)
     length = len(samples)
@@ -72,7 +72,8 @@ def sndr_thd(samples, rate_hz, tone_hz, band_hz=BAND_HZ):
     distortion = harmonics - floor * len(harmonic_bins)
     spread = floor * math.sqrt(2 * len(harmonic_bins))
     thd = 10.0 * math.log10(distortion / signal) if distortion > 3 * spread else None
-    return sndr, thd
+    thd_floor = 10.0 * math.log10(3 * spread / signal)
+    return sndr, thd, thd_floor
 
 
 def tone_amplitude(samples, rate_hz, tone_hz):

@@ -109,12 +109,12 @@ def main():
         step_job = pool.submit(step_run, arguments.work, parameters)
         levels = []
         for level, job in level_jobs.items():
-            sndr, thd = measure.sndr_thd(job.result(), bench.CLOCK_HZ, bench.TONE_HZ)
+            sndr, thd, _ = measure.sndr_thd(job.result(), bench.CLOCK_HZ, bench.TONE_HZ)
             levels.append((level, sndr, thd))
         long_samples = long_job.result()
         change, settling = step_job.result()
 
-    long_sndr, long_thd = measure.sndr_thd(long_samples, bench.CLOCK_HZ, bench.TONE_HZ)
+    long_sndr, long_thd, _ = measure.sndr_thd(long_samples, bench.CLOCK_HZ, bench.TONE_HZ)
     plot(arguments.work, arguments.corner, levels, long_samples,
          arguments.spectrum_png, arguments.levels_png)
 

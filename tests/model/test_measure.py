@@ -30,46 +30,50 @@ def expected_sndr(amplitude, noise_rms):
 
 
 def test_known_tone_and_noise_floor():
-    sndr, _ = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
+    sndr, _, _ = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
     assert sndr == pytest.approx(expected_sndr(0.5, 1e-3), abs=0.3)
 
 
 def test_doubled_noise_power_moves_sndr_by_3_db():
-    once, _ = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
-    doubled, _ = measure.sndr_thd(tone_record(noise_rms=1e-3 * math.sqrt(2)), RATE, TONE)
+    once, _, _ = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
+    doubled, _, _ = measure.sndr_thd(tone_record(noise_rms=1e-3 * math.sqrt(2)), RATE, TONE)
     assert once - doubled == pytest.approx(3.01, abs=0.3)
 
 
 def test_larger_tone_gives_larger_sndr():
-    small, _ = measure.sndr_thd(tone_record(amplitude=0.05, noise_rms=1e-3), RATE, TONE)
-    large, _ = measure.sndr_thd(tone_record(amplitude=0.5, noise_rms=1e-3), RATE, TONE)
+    small, _, _ = measure.sndr_thd(tone_record(amplitude=0.05, noise_rms=1e-3), RATE, TONE)
+    large, _, _ = measure.sndr_thd(tone_record(amplitude=0.5, noise_rms=1e-3), RATE, TONE)
     assert large - small == pytest.approx(20.0, abs=0.3)
 
 
 def test_known_second_harmonic():
-    _, thd = measure.sndr_thd(tone_record(noise_rms=1e-6, harmonic=0.5e-4), RATE, TONE)
+    _, thd, _ = measure.sndr_thd(tone_record(noise_rms=1e-6, harmonic=0.5e-4), RATE, TONE)
     assert thd == pytest.approx(-80.0, abs=0.1)
-    sndr, _ = measure.sndr_thd(tone_record(noise_rms=1e-6, harmonic=0.5e-4), RATE, TONE)
+    sndr, _, _ = measure.sndr_thd(tone_record(noise_rms=1e-6, harmonic=0.5e-4), RATE, TONE)
     assert sndr == pytest.approx(80.0, abs=0.2)
 
 
 def test_thd_leaves_the_noise_under_the_harmonics_out():
-    sndr, thd = measure.sndr_thd(tone_record(noise_rms=5e-4, harmonic=0.5e-4), RATE, TONE)
+    sndr, thd, _ = measure.sndr_thd(tone_record(noise_rms=5e-4, harmonic=0.5e-4), RATE, TONE)
     assert thd == pytest.approx(-80.0, abs=0.5)
     both = -10 * math.log10(10 ** (-expected_sndr(0.5, 5e-4) / 10) + 1e-8)
     assert sndr == pytest.approx(both, abs=0.3)
 
 
 def test_thd_below_the_noise_floor_is_none():
-    _, thd = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
+    _, thd, floor = measure.sndr_thd(tone_record(noise_rms=1e-3), RATE, TONE)
     assert thd is None
+    # a harmonic 10 dB over that floor is told from the noise
+    harmonic = 0.5 * 10 ** ((floor + 10) / 20)
+    _, thd, _ = measure.sndr_thd(tone_record(noise_rms=1e-3, harmonic=harmonic), RATE, TONE)
+    assert thd == pytest.approx(floor + 10, abs=1.0)
 
 
 def test_window_keeps_noise_from_a_strong_tone_out_of_band():
     # A strong 100 kHz tone beside the signal leaks into the band through a rectangular window.
     t = np.arange(LENGTH) / RATE
     record = tone_record(noise_rms=1e-5) + 0.3 * np.sin(2 * math.pi * 100025.0 * t)
-    sndr, _ = measure.sndr_thd(record, RATE, TONE)
+    sndr, _, _ = measure.sndr_thd(record, RATE, TONE)
     assert sndr == pytest.approx(expected_sndr(0.5, 1e-5), abs=0.5)
 
 

@@ -24,27 +24,45 @@ PARAMETERS = {
 SWITCH = {"charge_00_pc": -2.458, "charge_01_pc": 2.469, "charge_10_pc": -2.469, "charge_11_pc": 2.458}
 
 
-@pytest.mark.parametrize("measured, used", [(5, 15), (-5, -15), (0, 15), (20, 20), (-20, -20), (-15, -15)])
-def test_skew_taken_is_the_larger_with_the_corners_sign(measured, used):
-    assert bench.skew_used(measured) == used
+def charges(error_fc=0.0):
+    measured = bench.measured_charges(SWITCH)
+    measured["01"] += error_fc * 1e-15 - (measured["01"] + measured["10"] - measured["00"] - measured["11"])
+    return measured
+
+
+@pytest.mark.parametrize("measured, used", [(20, 20), (-20, -20), (15, 15), (-15, -15)])
+def test_skew_outside_the_bound_is_kept(measured, used):
+    assert bench.skew_used(charges(), measured) == measured
+
+
+@pytest.mark.parametrize("error_fc, used", [(-0.5, 15), (0.5, -15)])
+def test_bound_taken_on_the_side_of_the_larger_charge_error(error_fc, used):
+    # a later rising edge lowers Q01, so a negative error grows with +15 ps
+    for skew in (-5.0, 0.0, 5.0):
+        assert bench.skew_used(charges(error_fc), skew) == used
+
+
+def test_bound_side_against_a_skew_near_the_bound():
+    # -0.3 fC with 14 ps measured: +15 adds 1 ps, -15 removes 29 ps and flips the error
+    assert bench.skew_used(charges(-0.3), 14.0) == -15
 
 
 def test_rising_edge_moves_by_the_extra_skew():
     period = bench.PERIOD
     rate = (2.458e-12 + 2.458e-12) / period
-    late = bench.switch_charges(SWITCH, 5.0)
+    measured = bench.measured_charges(SWITCH)
+    late = bench.switch_charges(measured, 5.0, 15.0)
     assert late["01"] == pytest.approx(2.469e-12 - rate * 10e-12, rel=1e-12)
-    early = bench.switch_charges(SWITCH, -5.0)
+    early = bench.switch_charges(measured, -5.0, -15.0)
     assert early["01"] == pytest.approx(2.469e-12 + rate * 10e-12, rel=1e-12)
     assert early["00"] == late["00"] and early["10"] == late["10"] and early["11"] == late["11"]
-    unchanged = bench.switch_charges(SWITCH, 20.0)
-    assert unchanged["01"] == pytest.approx(2.469e-12)
+    assert bench.switch_charges(measured, 20.0, 20.0)["01"] == pytest.approx(2.469e-12)
 
 
 def test_switch_charges_with_one_sign_fail():
     broken = {**SWITCH, "charge_00_pc": 0.1}
     with pytest.raises(bench.BenchError):
-        bench.switch_charges(broken, 0.0)
+        bench.measured_charges(broken)
 
 
 def test_second_pole_from_lag_at_unity_gain():
