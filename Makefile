@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
-.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow channel noise-contributions signoff test clean python-plot python-test
+.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test
 
 all: rtl layout extracted
 
@@ -71,6 +71,17 @@ model-long: layout extracted python-plot python-test
 	$(SIGNOFF) sim signoff/audiodac.toml model --corner $(MODEL_CORNER) --samples 0
 	$(PYTHON) model/sweep.py $(MODEL_RUN)/parameters.json --corner $(MODEL_CORNER) --work build/model_long \
 	  --table doc/model_long_run.rst --spectrum-png doc/model_spectrum.png --levels-png doc/model_levels.png
+
+# datasheet curves, outside CI
+DATASHEET_RUNS ?= build/datasheet
+datasheet-plots: layout extracted python-plot
+	@set -e; for c in tt ss_hot ff_cold ss_cold; do \
+	  $(SIGNOFF) sim signoff/audiodac.toml atten --corner $$c --samples 0 --out $(DATASHEET_RUNS)/atten_$$c; \
+	done
+	@set -e; for c in tt ss_hot; do \
+	  $(SIGNOFF) sim signoff/audiodac.toml noise --corner $$c --samples 0 --out $(DATASHEET_RUNS)/noise_$$c; \
+	done
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUNS) doc
 
 # logic through the stock ORFS flow on ihp-sg13g2, figures on stdout
 flow:

@@ -36,6 +36,10 @@ setplot noise2
 let inband_uvrms = onoise_total * 1e6
 echo "inband_uvrms = $&inband_uvrms"
 print all > noise_high.txt
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_high_density.txt onoise_spectrum
 
 noise v(out_low) vnoise_in dec 30 20 20k 1
 setplot noise4

@@ -247,17 +247,18 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. The transistor figures were printed by one ``.ci/run``
-on a clean clone of commit fe0bb95 on 8 cores, the run that the README's
-Results section reports, and are copied from there. The response at 20 kHz
+typical figure only. Every figure with a run named CI 43923cf was printed by
+one ``.ci/run`` on a clean clone of commit 43923cf on 8 cores, the run that
+the README's Results section reports, in which both sign-off configurations
+end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
 the Netlist column, extracted means the filter core and switch from their
 extracted layout with the level shifters, bias, clamp and logic buffers as
 schematics and the logic as RTL in d_cosim, and schematic means that the row's
-bench uses schematics alone. The rows for SNDR, THD, model agreement, the
-logic's bench and reset test, the flow's slack and route violations and the
-logic's power are empty, because the model bench and the flow add them, and
-they will be filled in from a later CI run.
+bench uses schematics alone. Model means the real-number model with its
+parameters from block runs at the same corner (the switch and the held filter
+extracted, the op-amp a schematic), RTL the logic in Icarus, and flow the
+routed logic from the stock OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -277,42 +278,42 @@ they will be filled in from a later CI run.
      - 19.15
      - at most 24
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - In-band output noise at tt, stretch goal (uVrms)
      -
      - 15.95
      -
      - at most 14, not met
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Output change, code step from mid-scale to half scale (V)
      - 0.4981
      - 0.5006
      - 0.5006
      - 0.495 to 0.505
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Output change under mismatch, 8 seeds at tt (V)
      - 0.4993
      -
      - 0.5019
      - 0.495 to 0.505
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
      - 3.16
      -
      - at most 3.8 at tt
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
      - 78.7
      - 81.0
      - at least 70
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -326,134 +327,140 @@ they will be filled in from a later CI run.
      - 45.5
      - at most 50
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Wake-up pop, peak (mV)
      - 3.1
      - 3.6
      - 5.0
      - at most 20
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
      - 3.0
      -
      - 8.1
      - at most 20
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Power-down current from avdd at 125 C, logic clocked (uA)
      - 0.017
      - 0.029
      - 0.063
      - at most 2
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Phase margin of OA1 in the filter loop (deg)
      - 112.2
      - 112.9
      - 115.2
      - at least 45
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
      - 68.5
      - 71.2
      - 73.8
      - at least 45
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Phase margin of OA3 in the filter loop (deg)
      - 75.2
      - 78.5
      - 84.4
      - at least 45
      - extracted
-     - CI fe0bb95
+     - CI 43923cf
    * - Bias start-up, enable to within 10% of the reference current (us)
      - 2.0
      - 2.6
      - 3.5
      - at most 10
      - schematic
-     - CI fe0bb95
+     - CI 43923cf
    * - Switch edge skew, rise minus fall delay (ps)
      - -4.3
      - -0.4
      - +3.2
      - within 15, project row
      - extracted switch
-     - CI fe0bb95
+     - CI 43923cf
    * - Switch edge skew under mismatch, 8 seeds at each corner (ps)
      - -8.7
      -
      - +7.7
      - within 15, project row
      - extracted switch
-     - CI fe0bb95
+     - CI 43923cf
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
-     -
-     -
-     -
+     - 83.81
+     - 83.81
+     - 84.58
      - at least 82
      - model
-     -
+     - CI 43923cf
    * - THD, 1 kHz at -3 dBFS (dB)
-     -
-     -
-     -
+     - -90.41
+     - -88.18
+     - -87.59
      - at most -90, stretch goal
      - model
-     -
+     - CI 43923cf
    * - Model against transistors, attenuation at 20 kHz (dB)
-     -
-     -
-     -
+     - 0.0048
+     - 0.0058
+     - 0.0071
      - within 0.2
      - model
-     -
+     - CI 43923cf
    * - Logic bench, mismatches against the reference
      -
-     -
+     - 0
      -
      - 0
      - RTL
-     -
+     - CI 43923cf
    * - Logic outputs unknown after reset, Icarus
      -
-     -
+     - 0
      -
      - 0
      - RTL
+     - CI 43923cf
+   * - Setup slack of the logic, slow / fast corner, 5% derate (ns)
      -
-   * - Setup and hold slack of the logic, slow and fast corners, 5% derate
-       (ns)
-     -
-     -
+     - 3.83 / 4.51
      -
      - at least 0
      - flow
+     - CI 43923cf
+   * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
+     - 0.28 / 0.12
+     -
+     - at least 0
+     - flow
+     - CI 43923cf
    * - Detailed-route violations of the logic
      -
-     -
+     - 0
      -
      - 0
      - flow
-     -
+     - CI 43923cf
    * - Logic power at 5.6448 MHz (mW)
      -
-     -
+     - 0.172
      -
      - none
      - flow estimate
-     -
+     - CI 43923cf
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -463,6 +470,15 @@ with that state as well. In the datasheet runs at tt and ss_hot both copies
 reached their own state (out at VCM + 1.0 V and VCM - 1.0 V). The supply
 power is that of the avdd and dvdd pins with the logic as RTL, so it holds
 the kit buffers at dvdd but not the logic's own power.
+
+The SNDR and THD rows are the real-number model's, on the logic's bit stream
+with the switch's charge for each pair of bits taken from the extracted
+switch. Where the switch's skew lies within the 15 ps bound of the project's
+skew row, the model moves it to that bound, so the figures hold for every
+mismatch seed within it. The long model runs at tt (``make model-long``,
+doc/model_long_run.rst) give the SNDR against level: 80.36 dB at -10 dBFS,
+83.81 dB at -3 dBFS, 83.59 dB at -1 dBFS and 51.41 dB at 0 dBFS, where the
+second-order modulator overloads. Keep the input at -1 dBFS or below.
 
 The in-band noise by block, from model/noise_contributions.py on a schematic
 run of the noise bench with the switch held high, as the README's Results
@@ -533,7 +549,7 @@ logic-test``, 52 checks passed in this tree).
    * - bias reference current within 10% of its final value
      -
      - 2.0 to 3.5 us after bias_en
-     - startup bench, CI fe0bb95
+     - startup bench, CI 43923cf
    * - drive_en rises, OA2's output stage on (80 clocks after bias_en)
      - 82 to 83
      - 14.5 to 14.7 us
@@ -545,7 +561,7 @@ logic-test``, 52 checks passed in this tree).
    * - out within 1 mV of its settled mid-scale value
      -
      - 30.7 to 45.5 us
-     - channel bench, CI fe0bb95
+     - channel bench, CI 43923cf
 
 The bias brings the op-amps' tails up over about a microsecond, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
@@ -568,9 +584,9 @@ The response and noise curves come from the datasheet runs of ``make
 datasheet-plots``, which runs ``signoff sim signoff/audiodac.toml atten
 --corner C --samples 0`` at the four corners and the noise bench the same way
 at tt and ss_hot, and draws them with tools/plot_datasheet.py. They were run
-on commit f983bda with the atten bench's response sweep and the noise bench's
-spectrum output added. Their attenuation at 5.6448 MHz and in-band noise
-equal the CI run's figures.
+on the circuits and benches of commit 43923cf with the noise bench's spectrum
+output added. Their attenuation at 5.6448 MHz and in-band noise equal the CI
+run's figures.
 
 .. figure:: response.png
 
@@ -588,12 +604,22 @@ equal the CI run's figures.
 
    out through wake-up and the step from mid-scale to half scale at tt, whole
    channel with the extracted core and the logic as RTL, from the tt channel
-   run of the CI run of commit fe0bb95, drawn by tools/plot_channel.py.
+   run of the CI run of commit fe0bb95, whose circuits and benches the
+   run of 43923cf repeats with the same figures, drawn by
+   tools/plot_channel.py.
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the real-number model, 1 kHz at -3 dBFS. The model
-   bench that writes it is not built yet.
+   Output spectrum of the real-number model at tt, 1 kHz at -3 dBFS, 80 ms
+   record with a Blackman-Harris window, written by model/sweep.py (``make
+   model-long``) from the parameters that the model bench wrote at tt, the
+   corner with the least SNDR in the CI run. Its SNDR in the 20 kHz band is
+   83.50 dB (Model long run at tt).
+
+.. figure:: model_levels.png
+
+   SNDR of the real-number model against input level at tt, 1 kHz, 20 ms
+   records, from the same long runs.
 
 .. figure:: filter_core_layout.png
 

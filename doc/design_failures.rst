@@ -445,3 +445,20 @@ clock-gating signal and the flow inserted about 150 hold buffers on enable
 at every stage, because ORFS rewrites the SDC between stages without it. A
 data check built at the dac_clk AND gate paired the wrong edges and read
 -89 ns, so that gate's timing is left open in signoff/pending.
+
+Model bench stopped where THD was under the noise floor
+-------------------------------------------------------
+The first CI run with the model (commit 1d9b492) measured no SNDR at tt and
+ss_hot, and the switch-driver fault was refused because its row failed
+without the fault. The crossings' skew there was -0.7 and -5.4 ps, so the
+model took -15 ps, which cancelled the switch's own charge error, no harmonic
+stood clear of the noise, and the bench stopped on a THD it could not tell.
+The model now takes the bound on the side that leaves the larger charge
+error, and where no harmonic stands clear of the noise it prints the floor as
+thd_db with thd_under_noise_floor at 1.
+
+Noise density missing from the noise bench
+------------------------------------------
+The datasheet's noise plot found no spectrum, because the noise bench printed
+only the integrated plot. It now also writes the density with the switch held
+high (noise_high_density.txt).

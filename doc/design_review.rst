@@ -7,7 +7,8 @@ the specification. A third set (DR-16 to DR-20) came from a review of the
 drawn core, the model and the CI budget against the first landing. Each case below held for the plan. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures named in the last column are printed by the
-benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
+benches under ``benches/``, the model bench under ``model/``, the flow under
+``flow/`` and the Icarus tests under ``tests/logic/``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,9 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - blocks wake_time
      - Both integrators are held at the 1010 limit-cycle state (+FS/4 and 0)
        while the channel is off.
-     - ``tests/logic/idle_pattern_test.sv``; channel bench ``t_wake_us``
+     - ``tests/logic/idle_pattern_test.sv``; logic bench cases
+       ``idle_after_reset`` and ``idle_after_enable``; channel bench
+       ``t_wake_us``
    * - DR-2
      - A difference between rising and falling edge delays at sw gives
        second-harmonic distortion (20 ps for -90 dBc).
@@ -33,9 +36,9 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - data is retimed at 3.3 V by a flip-flop on the falling edge of
        dac_clk. The switch opens on that edge and both make edges start from
        one phase edge, so the break-before-make delay is outside the skew.
-     - ``benches/blocks/dac_switch.sp`` prints ``skew_ps``: -10.6 ps at tt,
-       -23.0 ps at ss_hot (open, see signoff/pending); the model's SNDR row is
-       not built yet
+     - rows ``skew`` and ``skew_mismatch`` on the extracted switch; the
+       model's ``sndr`` row at every corner, which takes the switch's charge
+       for each pair of bits; the ``switch_driver`` fault
    * - DR-3
      - When the bias starts, OA2's output stage could push a few hundred uA
        into the closed clamp and the vcm source.
@@ -69,7 +72,8 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        would leave the channel running with its output unclamped.
      - serious in use
      - enable low clears the sequencer asynchronously.
-     - ``tests/logic/clock_stop_test.sv``
+     - ``tests/logic/clock_stop_test.sv``; logic bench cases
+       ``clock_stopped_high`` and ``clock_stopped_low``
    * - DR-8
      - With dvdd absent, cross-coupled shifters can power up with bias_en
        and sw_en high and clamp low.
@@ -92,7 +96,8 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - No extra comb register. The step completes 256 clocks after the new
        sample is taken, and the channel bench changes the code right after a
        sample_load strobe.
-     - ``tests/logic/cic_step_test.sv``; channel bench ``step_v``
+     - ``tests/logic/cic_step_test.sv``; logic bench case ``step_latency``;
+       channel bench ``step_v``
    * - DR-11
      - If dac_switch captured data on the same clock edge that launches it,
        unequal shifter delays could race, so that falls are taken a cycle
@@ -100,8 +105,9 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - blocks step and sndr
      - data is launched on rising clk and retimed on the falling edge of
        dac_clk, about 88 ns from either data edge.
-     - ``benches/blocks/dac_switch.sp``; a skew constraint for the logic
-       outputs comes with the flow, not built yet
+     - ``benches/blocks/dac_switch.sp``; flow/constraint.sdc holds data and
+       dac_clk to leave within 0 to 5 ns of clk, and the routed logic gives
+       0.72 to 1.17 ns at the slow corner and 0.31 to 0.49 ns at the fast one
    * - DR-12
      - Releasing the clamp on a switch edge starts v1 from the peak of its
        triangle ripple, which adds about 9 to 11 mV to the pop.
@@ -127,8 +133,12 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
      - A row of the project's own bounds the skew of the drawn switch at
        15 ps with 8 fixed mismatch seeds at every corner. The model is to
        take the larger of its corner's skew and that bound.
-     - rows ``skew`` and ``skew_mismatch`` (``benches/skew.sp``); the model
-       is not built yet
+     - rows ``skew`` and ``skew_mismatch`` (``benches/skew.sp``); model bench
+       ``skew_used_ps``. Where the crossings' skew lies within the bound, the
+       model takes the bound on the side that leaves the larger charge error
+       (Q01 + Q10 - Q00 - Q11), not the side of the corner's sign. Near zero
+       that sign is arbitrary, and at tt (-0.7 ps) it cancelled the switch's
+       own charge error and raised the SNDR.
    * - DR-15
      - One bias pin per op-amp fixes the tail-to-output ratio, so OA2 at
        400 uA output current would also get 160 uA of tail and too much
@@ -157,7 +167,11 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        that places it alone simulates its extraction, and the skew rows are
        taken there.
      - ``layout/dac_switch.py``; rows ``skew`` (-4.3 to +3.2 ps) and
-       ``skew_mismatch`` (-8.7 to +7.7 ps over 32 seeds)
+       ``skew_mismatch`` (-8.7 to +7.7 ps over 32 seeds); the model bench's
+       switch deck (model/blocks/switch_charge.sp) simulates the extracted
+       switch for its charge per pair of bits and its make delays, and the
+       ``switch_driver`` fault changes the netlist that the layout script
+       reads, so that the redrawn switch carries it
    * - DR-18
      - Twelve channel runs at 12.8 CPU minutes each leave no room in a
        150 CPU minute budget for the drawn core, the faults and the later
@@ -181,4 +195,5 @@ benches under ``benches/`` and the Icarus tests under ``tests/logic/``.
        because benches share no results.
      - blocks sndr and its fault
      - The model bench runs its own .noise of the held channel.
-     - not built yet, listed in signoff/pending
+     - model/blocks/held_filter.sp inside the model bench; a missing or
+       garbled spectrum stops the bench (tests/model/test_model_bench.py)

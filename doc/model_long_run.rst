@@ -13,44 +13,44 @@ unless stated.
      - THD (dB)
    * - -80
      - 8.79
-     - -11.28
+     - -14.75
    * - -70
-     - 18.89
-     - -20.98
+     - 18.88
+     - -23.47
    * - -60
-     - 29.26
-     - -32.21
+     - 29.25
+     - -37.24
    * - -50
-     - 38.02
-     - -40.18
+     - 38.01
+     - -42.80
    * - -40
-     - 50.90
-     - -54.11
+     - 50.89
+     - below the noise floor
    * - -30
-     - 60.75
-     - -64.76
+     - 60.74
+     - below the noise floor
    * - -20
-     - 71.39
-     - -74.90
+     - 71.38
+     - below the noise floor
    * - -10
-     - 80.37
-     - -83.50
+     - 80.36
+     - -89.49
    * - -6
-     - 83.47
-     - -86.38
+     - 83.46
+     - -91.24
    * - -3
-     - 83.83
-     - -85.85
+     - 83.81
+     - -88.18
    * - -1
-     - 83.61
-     - -84.82
+     - 83.59
+     - -85.90
    * - 0
      - 51.41
-     - -55.50
+     - below the noise floor
    * - -3, 80 ms
-     - 83.52
-     - -86.60
+     - 83.50
+     - -87.10
 
 Code step from mid-scale to half scale: 0.50117 V, mean over the 10 us ending
-100 us after the new sample is taken; within 1 mV of that value 99.7 us
+100 us after the new sample is taken; within 5 mV (1 %) of that value 79.7 us
 after it is taken.

@@ -9,7 +9,8 @@ active-RC biquad with a real double pole at 44.1 kHz, built on 3.3 V sg13_hv
 devices, removes the shaped quantization noise. The channel wakes from
 power-down without a click. Its main figure is in-band output noise. The
 filter core and the switch are drawn in KLayout from the kit's PCells, and the
-transistor rows are judged on their extraction.
+transistor rows are judged on their extraction. The integrator's reference is
+the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
              1.2 V logic (sg13g2_stdcell)        level shifters           3.3 V analog (sg13_hv)
@@ -82,14 +83,78 @@ matches the merged netlist against the schematic and compares its capacitance
 with Magic's before the benches use it. DRC and LVS of filter_core and
 dac_switch run in signoff/filter_core.toml.
 
+## Model
+
+model/ holds a real-number SystemVerilog model of the analog channel, run in
+Icarus on the bit stream of the landed RTL. The switch model delivers, each
+clock period, the charge that the drawn switch delivered into R1 for the same
+pair of successive bits (00, 01, 10, 11), so edge skew, the break-before-make
+gap and Ron act as they do in the transistors. The filter model steps the
+Tow-Thomas node equations 32 times a period, each op-amp being
+A0/((1 + s/p1)(1 + s/p2)), with R and C at the corner. A seeded noise source
+at the switch node, white plus 1/f from summed one-pole sections, is shaped
+so that the model's output noise matches the held channel's .noise.
+
+The model bench (model/bench.py, a command bench at every corner) first runs
+four block decks through signoff's header and netlist at that corner:
+
+| Deck | Gives |
+|---|---|
+| model/blocks/units.sp | one rppd unit (R1 to R6) and one cap_cmim unit (C1, C2), and the lead capacitor |
+| model/blocks/opamp_open_loop.sp | each op-amp's gain, first pole, unity-gain frequency and phase there, in the loads of OA1 and OA2 (schematic op-amp) |
+| model/blocks/switch_charge.sp | the extracted switch's charge into R1 for each pair of bits and its make delays |
+| model/blocks/held_filter.sp | the held channel's attenuation at 20 kHz and its output noise spectrum (extracted core) |
+
+Where the switch's skew lies within the 15 ps bound of the project's skew
+row, the model moves the rising edge's charge to that bound, on the side
+that leaves the larger charge error (Q01 + Q10 - Q00 - Q11), so its SNDR holds
+for every mismatch seed within the bound. It then runs a 1 kHz tone at
+-3 dBFS for 20 ms after 2 ms of settling and prints model.sndr_db and
+model.thd_db from model/measure.py (coherent FFT, 4-term Blackman-Harris
+window), and runs a 20 kHz sine straight into the filter model for
+model.atten20k_error_db, the difference from the held channel's attenuation
+at 20 kHz. No model parameter is taken from that response. A missing or
+garbled block result stops the bench. Where no harmonic stands three standard
+deviations clear of the noise floor, thd_db is that floor and
+thd_under_noise_floor is 1.
+
+`make model-long` runs the model bench at MODEL_CORNER (tt, the worst SNDR in
+the CI run) and then model/sweep.py from the parameters that it wrote: a level
+sweep from -80 to 0 dBFS, an 80 ms record at -3 dBFS and the code step. Its
+last result is doc/model_long_run.rst, with doc/model_spectrum.png and
+doc/model_levels.png, last run on the model and circuits of 43923cf. The SNDR
+peaks at 83.81 dB at -3 dBFS, is 83.59 dB at -1 dBFS and falls to 51.41 dB at
+0 dBFS, where the second-order modulator overloads, so the input is best kept
+at -1 dBFS or below. Below -40 dBFS the THD column counts whatever stands
+above the noise floor in the harmonics' bins.
+
+## Logic verification and flow
+
+The logic bench (benches/logic.py, rows logic_bench and logic_reset) compiles
+tests/logic/bench/ with Icarus: a self-checking testbench against a bit-exact
+reference of the CIC, modulator and sequencer written from the architecture's
+equations, with 18 named cases (random codes, full-scale steps both ways,
+overload, enable toggling, the clock stopped high and low before enable
+drops, the 256-clock step latency and the 1010 idle pattern), and a reset
+bench that counts every look at which an output is unknown. The short tests
+in tests/logic/ run in `make logic-test`.
+
+flow/run.py takes the logic through the kit's stock OpenROAD flow (ORFS in
+$FLOW_HOME, platform ihp-sg13g2) with CORNERS = slow fast, a 5 % derate early
+and late, and the slang front end, and prints the worst setup and hold slack
+at each corner, the detailed-route violations and the power at typical. Its
+constraints hold data and dac_clk to leave within 0 to 5 ns of clk, which
+bounds their skew at the level shifters. One run takes about 4.5 CPU minutes
+on 2 threads.
+
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-fe0bb95 on 8 cores, whose circuits, layouts and benches are those described
-here; the commits after it change documents and the plot script only. The
+43923cf on 8 cores, in which both configurations end in SIGNOFF PASS. The
 filter core and the switch are their extracted layouts; the level shifters,
 bias, clamp and logic buffers are schematics, and the logic runs as RTL in
-d_cosim. The noise figure is an estimate from .noise with the switch held high
+d_cosim. The model rows are the real-number model's, with its parameters from
+block runs at the same corner (see Model). The noise figure is an estimate from .noise with the switch held high
 and then low, because ngspice has no periodic noise analysis, and where the
 operating point search leaves the retiming flop in one state in both held
 copies the two figures are for that one state (see `signoff/pending`).
@@ -109,12 +174,25 @@ copies the two figures are for that one state (see `signoff/pending`).
 | Bias start-up (us) | at most 10 | 2.6 | 3.5 | 2.0 | 3.2 |
 | Switch edge skew, extracted switch (ps), project row | within 15 | -0.4 | -4.3 | +0.7 | +3.2 |
 | Switch edge skew, 8 seeds at each corner (ps), project row | within 15 | -8.7 to +7.7 over all 32 | | | |
-| SNDR, THD, model against transistors | | not built | | | |
-| Logic bench, reset test row, flow slack | | not built | | | |
+| SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 83.81 | 84.29 | 84.58 | 83.87 |
+| THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -88.18 | -90.41 | -90.37 | -87.59 |
+| Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0058 | 0.0068 | 0.0048 | 0.0071 |
+| Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4689 | 2.1711 / 2.1643 | 0.9789 / 0.9741 | 2.0737 / 2.0666 |
+| Logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
+| Setup / hold slack, slow corner (ns), flow, 5 % derate | at least 0 | 3.83 / 0.28 | | | |
+| Setup / hold slack, fast corner (ns), flow, 5 % derate | at least 0 | 4.51 / 0.12 | | | |
+| Detailed-route violations of the logic, flow | 0 | 0 | | | |
 
 The supply power is that of the analog pins and the kit buffers at dvdd. The
 logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
-its power is not in the figure; the flow's estimate comes with the flow.
+its power is not in the figure. The flow estimates the routed logic's power
+at 172 uW at typical (tt Liberty, vectorless, the sample bits toggling once
+in 256 clocks), which with the 3.16 mW above gives about 3.33 mW for the
+channel. The planted faults are each caught in the same run: the comb without
+its sign extension by logic_bench (179677 mismatches), the slowed switch
+driver by sndr (73.99 to 76.29 dB), the cut Miller capacitor by
+stability_oa2 (2.98 to 14.84 deg), and the resistor unit wired into R1's leg
+by filter_core's LVS.
 
 The in-band noise by block at ss_hot, from model/noise_contributions.py on a
 schematic run of the noise bench (switch high, in a copy whose nodesets name
@@ -165,10 +243,15 @@ channel (kind models), and signoff/filter_core.toml the drawn core and switch
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
 | `make logic-test` | the Icarus tests alone |
+| `make model-test` | the Python tests of the measurements, the model bench, the stability cut, the finger merge and the logic and flow report readers |
+| `make model-long` | the model's long runs at MODEL_CORNER (default tt), outside CI, written to doc/model_long_run.rst and two plots |
+| `make flow` | the logic through the stock ORFS flow in build/flow, outside signoff |
+| `make datasheet-plots` | the atten bench at the four corners and the noise bench at tt and ss_hot, drawn into doc/response.png and doc/noise_spectrum.png |
 
 The tools are ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
-KLayout with the kit's PCells, Magic and Netgen (through signoff), Python 3
-with pytest, and matplotlib for the plot. The IHP SG13G2 kit is read from
+KLayout with the kit's PCells, Magic and Netgen (through signoff), OpenROAD,
+Yosys and the ORFS flow in $FLOW_HOME, Python 3 with numpy and pytest, and
+matplotlib for the plots. The IHP SG13G2 kit is read from
 `$PDK_ROOT`.
 
 ![out through wake-up and the step](doc/channel_tt.png)
@@ -179,11 +262,13 @@ by tools/plot_channel.py.
 ## Run times
 
 CPU time of one run of each bench at tt, single-threaded ngspice, as printed
-by `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0`
-on fe0bb95, with the other benches of this table running beside it on the
-8 cores. Each figure except startup's and skew's
-includes about 19 s in which signoff extracts the core for that one run;
-`signoff run` extracts it once.
+by `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0`.
+The first eight rows were timed on fe0bb95, with the other benches of this
+table running beside them on the 8 cores; the model, flow and logic rows were
+timed later as noted. Each figure of the ngspice benches except startup's and
+skew's includes about 19 s in which signoff extracts the core for that one
+run; `signoff run` extracts it once. The atten bench has since gained its
+response sweep, about 2.5 s more.
 
 | Bench | CPU time |
 |---|---|
@@ -195,11 +280,15 @@ includes about 19 s in which signoff extracts the core for that one run;
 | atten | 28 s |
 | skew | 8.5 s |
 | startup | 4.9 s |
+| model | 83 s, on 43923cf, alone on the machine |
+| flow | 287 s, one run with 2 threads |
+| logic | 5 s |
 
-The whole CI run, `.ci/run` on a clean clone of fe0bb95 with an empty HOME on
-8 cores, took 1466 s (24.4 minutes) of wall time and 134.6 minutes of user time, which
-`.ci/run` prints at its end. Most of it is the twelve channel runs (four
-corners and eight mismatch seeds at tt), which signoff runs eight at a time.
-The skew rows run 36 short runs, and the planted faults rerun the stability
-row at every corner and LVS once. On a 2-core machine the same user time is
+The whole CI run, `.ci/run` on a clean clone of 43923cf with an empty HOME on
+8 cores, took 1366 s (22.8 minutes) of wall time and 132.6 minutes of user
+time, which `.ci/run` prints at its end. Most of it is the twelve channel runs
+(four corners and eight mismatch seeds at tt), which signoff runs eight at a
+time. The skew rows run 36 short runs, the model bench four, the flow one,
+and the planted faults rerun the stability and sndr rows at every corner, the
+logic bench once and LVS once. On a 2-core machine the same user time is
 about 70 minutes of wall time.
