@@ -93,7 +93,8 @@ gap and Ron act as they do in the transistors. The filter model steps the
 Tow-Thomas node equations 32 times a period, each op-amp being
 A0/((1 + s/p1)(1 + s/p2)), with R and C at the corner. A seeded noise source
 at the switch node, white plus 1/f from summed one-pole sections, is shaped
-so that the model's output noise matches the held channel's .noise.
+so that the model's output noise follows the held channel's .noise, within
+about 1 % in band (15.78 against 15.95 uVrms at tt).
 
 The model bench (model/bench.py, a command bench at every corner) first runs
 four block decks through signoff's header and netlist at that corner:
@@ -291,4 +292,6 @@ time, which `.ci/run` prints at its end. Most of it is the twelve channel runs
 time. The skew rows run 36 short runs, the model bench four, the flow one,
 and the planted faults rerun the stability and sndr rows at every corner, the
 logic bench once and LVS once. On a 2-core machine the same user time is
-about 70 minutes of wall time.
+about 70 minutes of wall time. The CI run of afee1ac, whose benches differ
+from 43923cf's only by the noise bench's written spectrum, gave the same
+verdicts and figures in 1376 s of wall time and 133.7 minutes of user time.
