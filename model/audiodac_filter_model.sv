@@ -37,7 +37,7 @@ module audiodac_filter_model #(
 
     // exact response of one real pole over a step with its input held
     function automatic real pole_step(input real pole_hz);
-        return 1.0 - $exp(-2.0 * 3.141592653589793 * pole_hz * step);
+        return 1.0 - $exp(-2.0 * PI * pole_hz * step);
     endfunction
 
     initial begin

@@ -2,6 +2,8 @@
 
 package audiodac_model_pkg;
 
+    localparam real PI = 3.141592653589793;
+
     // The model's parameters come from the block runs as plusargs, so one build
     // serves every corner. A missing one stops the run, because a default would
     // hide a failed block run.

@@ -91,7 +91,7 @@ module audiodac_model_tb;
             sample_index <= sample_index + 1;
             case (mode)
                 TONE: sample <= quantize(tone_amplitude
-                    * $sin(2.0 * 3.141592653589793 * tone_hz * (sample_index + 1) * 128.0 * period));
+                    * $sin(2.0 * PI * tone_hz * (sample_index + 1) * 128.0 * period));
                 STEP: begin
                     if (running_periods >= step_period && sample == 16'sd0)
                         $display("step_taken_period = %0d", running_periods);
@@ -106,7 +106,7 @@ module audiodac_model_tb;
         if (sw_en) begin
             if (mode == SINE)
                 sine_level <= sine_volts
-                    * $sin(2.0 * 3.141592653589793 * sine_hz * (running_periods + 0.5) * period);
+                    * $sin(2.0 * PI * sine_hz * (running_periods + 0.5) * period);
             running_periods <= running_periods + 1;
         end
 

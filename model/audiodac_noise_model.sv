@@ -37,7 +37,7 @@ module audiodac_noise_model #(
     function automatic real gaussian();
         real radius;
         radius = $sqrt(-2.0 * $ln(uniform()));
-        return radius * $cos(2.0 * 3.141592653589793 * uniform());
+        return radius * $cos(2.0 * PI * uniform());
     endfunction
 
     initial begin
@@ -54,7 +54,7 @@ module audiodac_noise_model #(
         // sections start from their stationary spread, since the slowest outlasts a record
         pole = LOWEST_POLE_HZ;
         for (int k = 0; k < SECTIONS; k++) begin
-            decay[k] = $exp(-2.0 * 3.141592653589793 * pole * period);
+            decay[k] = $exp(-2.0 * PI * pole * period);
             section_sigma[k] = $sqrt(flicker * $ln(POLE_RATIO));
             section[k] = section_sigma[k] * gaussian();
             pole = pole * POLE_RATIO;

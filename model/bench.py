@@ -96,21 +96,26 @@ def run_deck(folder, block, includes, names):
     return figures_of(log, names, block)
 
 
-def read_spectrum(path):
-    """Frequency and density columns that wrdata wrote."""
-    if not path.exists():
-        raise BenchError(f"noise spectrum {path.name} missing")
+def read_rows(path, skip_blank):
+    """Rows of two numbers; any other line fails."""
     rows = []
     for number_line, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if skip_blank and not line.strip():
             continue
         fields = line.split()
         if len(fields) != 2:
             raise BenchError(f"{path.name} line {number_line}: {line!r}")
         rows.append([number(field, f"{path.name} line {number_line}") for field in fields])
-    if len(rows) < 10:
-        raise BenchError(f"{path.name} holds {len(rows)} points")
-    spectrum = np.array(rows)
+    return np.array(rows).reshape(-1, 2)
+
+
+def read_spectrum(path):
+    """Frequency and density columns that wrdata wrote."""
+    if not path.exists():
+        raise BenchError(f"noise spectrum {path.name} missing")
+    spectrum = read_rows(path, skip_blank=True)
+    if len(spectrum) < 10:
+        raise BenchError(f"{path.name} holds {len(spectrum)} points")
     return spectrum[:, 0], spectrum[:, 1]
 
 
@@ -197,21 +202,16 @@ def run_model(folder, parameters, mode, extra, record, name=None):
     """Run the Icarus build of the model and return its two output columns and its log."""
     name = name or f"model_{mode}"
     output = folder / f"{name}.txt"
-    arguments = [f"+{name}={value:.12e}" for name, value in {**parameters, **extra}.items()]
+    arguments = [f"+{key}={value:.12e}" for key, value in {**parameters, **extra}.items()]
     command = ["vvp", "-n", "model.vvp", f"+mode_{mode}", f"+output={output.name}"] + arguments
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model run {mode} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    values = []
-    for number_line, line in enumerate(output.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchError(f"{output.name} line {number_line}: {line!r}")
-        values.append([number(field, f"{output.name} line {number_line}") for field in fields])
+    values = read_rows(output, skip_blank=False)
     if len(values) != record:
         raise BenchError(f"{output.name} holds {len(values)} periods, not {record}")
-    return np.array(values), result.stdout
+    return values, result.stdout
 
 
 def main():

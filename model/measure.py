@@ -19,6 +19,11 @@ def blackman_harris(length):
     return sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(WINDOW_TERMS))
 
 
+def windowed_spectrum(samples):
+    """One-sided DFT of the record less its mean, under the window."""
+    return np.fft.rfft((samples - samples.mean()) * blackman_harris(len(samples)))
+
+
 def _tone_bin(samples, rate_hz, tone_hz):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 64 or not np.all(np.isfinite(samples)):
@@ -39,8 +44,7 @@ def sndr_thd(samples, rate_hz, tone_hz, band_hz=BAND_HZ):
     """
     samples, tone = _tone_bin(samples, rate_hz, tone_hz)
     length = len(samples)
-    spectrum = np.fft.rfft((samples - samples.mean()) * blackman_harris(length))
-    power = np.abs(spectrum) ** 2
+    power = np.abs(windowed_spectrum(samples)) ** 2
     resolution = rate_hz / length
     low = max(int(math.ceil(band_hz[0] / resolution)), LOBE_BINS + 1)
     high = int(math.floor(band_hz[1] / resolution))

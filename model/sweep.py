@@ -51,14 +51,14 @@ def step_run(folder, parameters):
     return change, settling
 
 
-def plot(folder, corner, levels, long_samples, out_spectrum, out_levels):
+def plot(corner, levels, long_samples, out_spectrum, out_levels):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # peak amplitude: the window's sum is the record's length times its first term
     length = len(long_samples)
-    window = measure.blackman_harris(length)
-    spectrum = np.abs(np.fft.rfft((long_samples - long_samples.mean()) * window)) * 2 / window.sum()
+    spectrum = np.abs(measure.windowed_spectrum(long_samples)) * 2 / (length * measure.WINDOW_TERMS[0])
     frequencies = np.fft.rfftfreq(length, bench.PERIOD)
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axis.semilogx(frequencies[1:], 20 * np.log10(spectrum[1:] + 1e-12), linewidth=0.6)
@@ -115,7 +115,7 @@ def main():
         change, settling = step_job.result()
 
     long_sndr, long_thd, _ = measure.sndr_thd(long_samples, bench.CLOCK_HZ, bench.TONE_HZ)
-    plot(arguments.work, arguments.corner, levels, long_samples,
+    plot(arguments.corner, levels, long_samples,
          arguments.spectrum_png, arguments.levels_png)
 
     lines = [
