@@ -30,9 +30,17 @@ build/extracted/filter_core_merged.spice: build/layout/filter_core.gds tools/mer
 	$(SIGNOFF) extract signoff/filter_core.toml filter_core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/filter_core.spice $@
 
-build/layout/%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard circuits/*.sp)
-	mkdir -p $(dir $@)
-	$(LAYOUT_ENV) $(KLAYOUT) -zz -r $<
+# Each run gets a fresh temporary folder of its own, since the kit's PCell library
+# writes its modules there under fixed names and runs that share one draw no device.
+build/layout/%.gds: layout/%.py layout/primitives.py tools/netlist.py
+	rm -rf build/tmp/klayout-$*
+	mkdir -p $(dir $@) build/tmp/klayout-$*
+	TMPDIR=$(CURDIR)/build/tmp/klayout-$* $(LAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+# filter_core draws the switch again from its script, it does not place its GDS
+build/layout/dac_switch.gds: circuits/dac_switch.sp
+build/layout/filter_core.gds: layout/dac_switch.py circuits/filter_core.sp circuits/opamp.sp \
+  circuits/dac_switch.sp circuits/res_array.sp circuits/cap_array.sp
 
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)

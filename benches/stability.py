@@ -13,6 +13,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from netlist import NetlistError, logical_lines, read_subckts, split_element  # noqa: E402
+
 TOP = "filter_core"
 CUT = "filter_core_cut"
 OPAMP = "opamp"
@@ -22,82 +25,7 @@ PROBE = "cut_"
 SWITCH = "dac_switch"
 FLOP_NETS = ("m1", "d")
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
-PARAMETER = re.compile(r"[a-z_][a-z0-9_]*=(\{[^}]*\}|[^=\s{}]+)")
 FIGURES = [f"pm_{name}_deg" for name, _ in LOOPS] + [f"ugf_{name}_mhz" for name, _ in LOOPS]
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def logical_lines(text):
-    """Join continuation lines, drop comments, and keep each line's first line number."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
-
-
-def split_element(number, line):
-    """Name, nodes, model and parameters of one element line."""
-    tokens = line.split()
-    name = tokens[0].lower()
-    first_parameter = next((i for i, token in enumerate(tokens) if "=" in token), len(tokens))
-    for token in tokens[first_parameter:]:
-        if not PARAMETER.fullmatch(token.lower()):
-            raise NetlistError(f"line {number}: unparsed parameter {token!r} in {line!r}")
-    words = [token.lower() for token in tokens[1:first_parameter]]
-    kind = name[0]
-    if kind == "x":
-        if len(words) < 2:
-            raise NetlistError(f"line {number}: instance with no nodes: {line!r}")
-        return name, words[:-1], words[-1], tokens[first_parameter:]
-    if kind == "m":
-        if len(words) != 5:
-            raise NetlistError(f"line {number}: MOS needs four nodes and a model: {line!r}")
-        return name, words[:4], words[4], tokens[first_parameter:]
-    if kind in "crl":
-        if len(words) != 3:
-            raise NetlistError(f"line {number}: two-terminal element needs two nodes and a value: {line!r}")
-        return name, words[:2], words[2], tokens[first_parameter:]
-    raise NetlistError(f"line {number}: unknown element {line!r}")
-
-
-def read_subckts(lines):
-    """Every subcircuit as (ports, [(number, line)]), and the lines outside them."""
-    subckts = {}
-    outside = []
-    current = None
-    for number, line in lines:
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            if current is not None:
-                raise NetlistError(f"line {number}: .subckt inside .subckt {current}")
-            tokens = line.split()
-            if len(tokens) < 2:
-                raise NetlistError(f"line {number}: .subckt with no name")
-            current = tokens[1].lower()
-            ports = [token.lower() for token in tokens[2:] if "=" not in token]
-            subckts[current] = (ports, [])
-        elif word == ".ends":
-            if current is None:
-                raise NetlistError(f"line {number}: .ends with no .subckt")
-            current = None
-        elif current is not None:
-            subckts[current][1].append((number, line))
-        else:
-            outside.append((number, line))
-    if current is not None:
-        raise NetlistError(f".subckt {current} has no .ends")
-    return subckts, outside
 
 
 def cut_netlist(text):

@@ -1,26 +1,30 @@
-import re
+import sys
 from pathlib import Path
 
 import pya
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "tools")]
+import netlist  # noqa: E402
+from primitives import Drawing  # noqa: E402
+
 NETLIST = ROOT / "circuits" / "dac_switch.sp"
 GDS = ROOT / "build" / "layout" / "dac_switch.gds"
 
 PCELLS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
 RAILS = {"avdd", "vss"}
 
-# layers, (number, datatype)
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-THICK_OX = (44, 0)
-TOP_METAL1 = (126, 0)
-LABEL = 25
+# layers
+ACTIV = "Activ"
+POLY = "GatPoly"
+CONT = "Cont"
+METAL1 = "Metal1"
+VIA1 = "Via1"
+METAL2 = "Metal2"
+PSD = "pSD"
+NWELL = "NWell"
+THICK_OX = "ThickGateOx"
+TOP_METAL1 = "TopMetal1"
 
 # channel tracks on Metal2, bottom up; nets on one track never overlap in x
 # The delay chain (gr to ph) keeps away from d and db, since their edges fall inside the gap
@@ -93,92 +97,55 @@ FAN_OUT = 1.2
 BAR = 0.65
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.lower())
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def read_netlist(path):
+def netlist_devices(path):
     """Ports and devices of dac_switch: {name: (nets, model, {param: text})}."""
-    ports, devices, inside = None, {}, False
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == "dac_switch":
-            ports, inside = words[2:], True
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            params = dict(word.split("=") for word in words if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            if plain[-1] not in PCELLS:
-                raise ValueError(f"{words[0]}: no pcell for {plain[-1]}")
-            devices[words[0]] = (plain[:-1], plain[-1], params)
-    if ports is None:
-        raise ValueError(f"{path} has no .subckt dac_switch")
-    return ports, devices
+    switch = netlist.read(path).get("dac_switch")
+    if switch is None:
+        raise netlist.NetlistError(f"{path} has no .subckt dac_switch")
+    devices = {}
+    for instance in switch["instances"]:
+        if instance["model"] not in PCELLS:
+            raise ValueError(f"{instance['name']}: no pcell for {instance['model']}")
+        devices[instance["name"]] = (instance["nodes"], instance["model"], instance["params"])
+    return switch["ports"], devices
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.layers = {}
+def place_pcell(art, cell, pcell, params, x, y, rotation=0):
+    return art.place(cell, art.pcell(pcell, params), x, y, rotation)
 
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
 
-    def box(self, spec, x0, y0, x1, y1):
-        self.cell.shapes(self.layer(spec)).insert(
-            pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
+def boxes(art, placed, layer):
+    """Boxes of one layer of a placed device, in its own um, left to right."""
+    index = art.find(layer)
+    if index is None:
+        return []
+    found = []
+    shapes = placed.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if not shapes.shape().is_text():
+            b = shapes.shape().bbox().transformed(shapes.trans())
+            found.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+        shapes.next()
+    return sorted(set(found))
 
-    def label(self, spec, text, x, y):
-        self.cell.shapes(self.layer((spec[0], LABEL))).insert(pya.Text(text, um(x), um(y)))
 
-    def place(self, pcell, params, x, y, rotation=0):
-        device = self.layout.create_cell(pcell, "SG13_dev", params)
-        if device is None:
-            raise RuntimeError(f"pcell {pcell} {params} was not drawn")
-        self.cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(rotation, False, um(x), um(y))))
-        return device
+def via1(art, cell, x, y, vertical=True):
+    """Metal1 to Metal2, long side along a Metal1 column."""
+    a, b = (0.105, 0.145) if vertical else (0.145, 0.105)
+    art.box(cell, METAL1, x - a, y - b, x + a, y + b)
+    art.box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    a, b = (0.1, 0.145) if vertical else (0.145, 0.1)
+    art.box(cell, METAL2, x - a, y - b, x + a, y + b)
 
-    def shapes(self, device, spec):
-        """Boxes of one layer of a placed device, in its own um, left to right."""
-        index = self.layout.find_layer(*spec)
-        if index is None:
-            return []
-        found = []
-        shapes = device.begin_shapes_rec(index)
-        while not shapes.at_end():
-            if not shapes.shape().is_text():
-                b = shapes.shape().bbox().transformed(shapes.trans())
-                found.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
-            shapes.next()
-        return sorted(set(found))
 
-    def via1(self, x, y, vertical=True):
-        """Metal1 to Metal2, long side along a Metal1 column."""
-        a, b = (0.105, 0.145) if vertical else (0.145, 0.105)
-        self.box(METAL1, x - a, y - b, x + a, y + b)
-        self.box((19, 0), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        a, b = (0.1, 0.145) if vertical else (0.145, 0.1)
-        self.box(METAL2, x - a, y - b, x + a, y + b)
+def poly_contact(art, cell, x, y):
+    art.box(cell, POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    art.box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    art.box(cell, METAL1, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
 
-    def poly_contact(self, x, y):
-        self.box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        self.box(METAL1, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
 
-    def stack(self, x, y, top):
-        return self.place("via_stack", {"b_layer": "Metal1", "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
+def via_stack(art, cell, x, y, top):
+    return place_pcell(art, cell, "via_stack", {"b_layer": "Metal1", "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
 
 
 class Mos:
@@ -187,7 +154,7 @@ class Mos:
     def __init__(self, name, nets, model, params):
         self.name, self.model = name, model
         self.drain, self.gate, self.source, self.body = nets
-        self.w, self.l = number(params["w"]) * 1e6, number(params["l"]) * 1e6
+        self.w, self.l = netlist.number(params["w"]) * 1e6, netlist.number(params["l"]) * 1e6
         self.ng = int(params.get("ng", "1"))
         self.params = {"w": params["w"], "l": params["l"], "ng": str(self.ng)}
         self.finger = self.w / self.ng
@@ -202,11 +169,9 @@ def draw(layout):
     existing = layout.cell("dac_switch")
     if existing is not None:
         return existing
-    if abs(layout.dbu - 0.001) > 1e-9:
-        raise ValueError("dac_switch is drawn on a 1 nm grid")
-    ports, devices = read_netlist(NETLIST)
+    art = Drawing(layout, grid=1)
+    ports, devices = netlist_devices(NETLIST)
     cell = layout.create_cell("dac_switch")
-    art = Drawing(layout, cell)
 
     mos = {name: Mos(name, *devices[name]) for name in devices if devices[name][1] in ("sg13_hv_pmos", "sg13_hv_nmos")}
     logic = [name for pmos, nmos in SLOTS for name in pmos + nmos if name in mos]
@@ -245,10 +210,10 @@ def draw(layout):
             origin_y = p_bottom
         else:
             origin_y = n_top - device.finger
-        placed = art.place(PCELLS[device.model], device.params, x, origin_y)
-        stripes = art.shapes(placed, METAL1)
-        gates = art.shapes(placed, POLY)
-        activ = art.shapes(placed, ACTIV)
+        placed = place_pcell(art, cell, PCELLS[device.model], device.params, x, origin_y)
+        stripes = boxes(art, placed, METAL1)
+        gates = boxes(art, placed, POLY)
+        activ = boxes(art, placed, ACTIV)
         right = x + max(b[2] for b in activ)
         stripes = [b for b in stripes if b[3] - b[1] > 0.25]
         if len(stripes) != device.ng + 1 or len(gates) < device.ng:
@@ -259,9 +224,9 @@ def draw(layout):
             centre = x + (x0 + x1) / 2
             if net in RAILS:
                 if device.pmos:
-                    art.box(METAL1, x + x0, top, x + x1, rail_bottom + 0.1)
+                    art.box(cell, METAL1, x + x0, top, x + x1, rail_bottom + 0.1)
                 else:
-                    art.box(METAL1, x + x0, bottom, x + x1, RAIL - 0.1)
+                    art.box(cell, METAL1, x + x0, bottom, x + x1, RAIL - 0.1)
             else:
                 columns.append((centre, bottom + 0.05 if device.pmos else top - 0.05, net, device.pmos))
         # gate fingers joined on the rail side, the first one taken to the channel
@@ -269,21 +234,21 @@ def draw(layout):
             if device.pmos:
                 y0, y1 = top + 0.35, top + BAR
                 for g in gates:
-                    art.box(POLY, x + g[0], top, x + g[2], y1)
+                    art.box(cell, POLY, x + g[0], top, x + g[2], y1)
             else:
                 y0, y1 = bottom - BAR, bottom - 0.35
                 for g in gates:
-                    art.box(POLY, x + g[0], y0, x + g[2], bottom)
-            art.box(POLY, x + gates[0][0], y0, x + gates[-1][2], y1)
+                    art.box(cell, POLY, x + g[0], y0, x + g[2], bottom)
+            art.box(cell, POLY, x + gates[0][0], y0, x + gates[-1][2], y1)
         g = gates[0]
         centre = x + (g[0] + g[2]) / 2
         if device.pmos:
-            art.box(POLY, x + g[0], bottom - 0.65, x + g[2], bottom)
-            art.poly_contact(centre, bottom - 0.5)
+            art.box(cell, POLY, x + g[0], bottom - 0.65, x + g[2], bottom)
+            poly_contact(art, cell, centre, bottom - 0.5)
             columns.append((centre, bottom - 0.5, device.gate, True))
         else:
-            art.box(POLY, x + g[0], top, x + g[2], top + 0.65)
-            art.poly_contact(centre, top + 0.5)
+            art.box(cell, POLY, x + g[0], top, x + g[2], top + 0.65)
+            poly_contact(art, cell, centre, top + 0.5)
             columns.append((centre, top + 0.5, device.gate, False))
         return right
 
@@ -299,7 +264,7 @@ def draw(layout):
                 if name in mos:
                     left = mos_device(mos[name], left) + SLOT_GAP
                 elif model == "rppd":
-                    left, rc_end = resistor(art, name, nets, params, left, n_top, columns)
+                    left, rc_end = resistor(art, cell, name, nets, params, left, n_top, columns)
                     left += SLOT_GAP
                     cmim_x = x
                 right = max(right, left)
@@ -313,23 +278,23 @@ def draw(layout):
         raise ValueError(f"{CAPACITOR}: bottom plate on {bottom_net}, drawn on vss")
     if top_net != rc_end[0]:
         raise ValueError(f"{CAPACITOR}: top plate on {top_net}, drawn on {rc_end[0]}")
-    cap = art.place("cmim", {"w": params["w"], "l": params["l"]}, cmim_x + 0.6, 0.6)
-    art.stack(cmim_x + 1.6, RAIL / 2, "Metal5")
-    top_plate = art.shapes(cap, TOP_METAL1)[0]
+    cap = place_pcell(art, cell, "cmim", {"w": params["w"], "l": params["l"]}, cmim_x + 0.6, 0.6)
+    via_stack(art, cell, cmim_x + 1.6, RAIL / 2, "Metal5")
+    top_plate = boxes(art, cap, TOP_METAL1)[0]
     stack_x, stack_y = rc_end[1], n_top
-    art.stack(stack_x, stack_y, "TopMetal1")
-    art.box(TOP_METAL1, cmim_x + 0.6 + top_plate[0], stack_y - 0.82, stack_x + 0.82, stack_y + 0.82)
+    via_stack(art, cell, stack_x, stack_y, "TopMetal1")
+    art.box(cell, TOP_METAL1, cmim_x + 0.6 + top_plate[0], stack_y - 0.82, stack_x + 0.82, stack_y + 0.82)
 
     # switches, p above n, with sw strapped on Metal2 at the right edge
     x = logic_right + 2.0
     gate_columns = {"pg": x - 1.4, "ng": x - 0.7}
     right_edge = x
     for device, bottom in ((sp, sp_bottom), (sn, sn_bottom)):
-        placed = art.place(PCELLS[device.model], device.params, x, bottom)
-        stripes = art.shapes(placed, METAL1)
+        placed = place_pcell(art, cell, PCELLS[device.model], device.params, x, bottom)
+        stripes = boxes(art, placed, METAL1)
         stripes = [b for b in stripes if b[3] - b[1] > 0.25]
-        gates = art.shapes(placed, POLY)[:device.ng]
-        activ = art.shapes(placed, ACTIV)
+        gates = boxes(art, placed, POLY)[:device.ng]
+        activ = boxes(art, placed, ACTIV)
         right_edge = max(right_edge, x + max(b[2] for b in activ))
         top = bottom + device.finger
         strap = min(1.0, device.finger / 3)
@@ -337,40 +302,40 @@ def draw(layout):
             outer_y, inner_y = (top - strap, top), (bottom, bottom + strap)
             bar_y = (bottom - BAR - 0.1, bottom - 0.35)
             for g in gates:
-                art.box(POLY, x + g[0], bar_y[0], x + g[2], bottom)
+                art.box(cell, POLY, x + g[0], bar_y[0], x + g[2], bottom)
         else:
             outer_y, inner_y = (bottom, bottom + strap), (top - strap, top)
             bar_y = (top + 0.35, top + BAR + 0.1)
             for g in gates:
-                art.box(POLY, x + g[0], top, x + g[2], bar_y[1])
-        art.box(POLY, x + gates[0][0], bar_y[0], x + gates[-1][2], bar_y[1])
+                art.box(cell, POLY, x + g[0], top, x + g[2], bar_y[1])
+        art.box(cell, POLY, x + gates[0][0], bar_y[0], x + gates[-1][2], bar_y[1])
         # gate strap on Metal1 over the poly bar
         mid = (bar_y[0] + bar_y[1]) / 2
         column_x = gate_columns[device.gate]
-        art.box(METAL1, column_x - 0.08, mid - 0.13, x + gates[-1][2] - 0.1, mid + 0.13)
+        art.box(cell, METAL1, column_x - 0.08, mid - 0.13, x + gates[-1][2] - 0.1, mid + 0.13)
         cx = x + gates[0][0] + 0.2
         while cx < x + gates[-1][2] - 0.2:
-            art.box(CONT, cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
+            art.box(cell, CONT, cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
             cx += 0.5
         columns.append((column_x, mid, device.gate, device.pmos))
         # references on the outer stripes, sw on the inner ones
         for net, (x0, _, x1, _) in zip(device.nets, stripes):
             y0, y1 = outer_y if net == device.nets[0] else inner_y
             centre = x + (x0 + x1) / 2
-            art.box(METAL1, centre - 0.105, y0, centre + 0.105, y1)
+            art.box(cell, METAL1, centre - 0.105, y0, centre + 0.105, y1)
             vy = y0 + 0.2
             while vy + 0.2 <= y1 + 1e-6:
-                art.box((19, 0), centre - 0.095, vy - 0.095, centre + 0.095, vy + 0.095)
+                art.box(cell, VIA1, centre - 0.095, vy - 0.095, centre + 0.095, vy + 0.095)
                 vy += 0.41
-        art.box(METAL2, x, outer_y[0], x + max(b[2] for b in activ), outer_y[1])
+        art.box(cell, METAL2, x, outer_y[0], x + max(b[2] for b in activ), outer_y[1])
         labels[device.nets[0]] = (METAL2, x + 1.0, (outer_y[0] + outer_y[1]) / 2)
     width = right_edge + 1.5 + 0.6
     sw_net = sp.drain
     for device, bottom in ((sp, sp_bottom), (sn, sn_bottom)):
         strap = min(1.0, device.finger / 3)
         y0 = bottom if device.pmos else bottom + device.finger - strap
-        art.box(METAL2, x, y0, right_edge + 1.5, y0 + strap)
-    art.box(METAL2, right_edge + 0.8, sn_top - min(1.0, sn.finger / 3), width, sp_bottom + min(1.0, sp.finger / 3))
+        art.box(cell, METAL2, x, y0, right_edge + 1.5, y0 + strap)
+    art.box(cell, METAL2, right_edge + 0.8, sn_top - min(1.0, sn.finger / 3), width, sp_bottom + min(1.0, sp.finger / 3))
     labels[sw_net] = (METAL2, width - 0.3, (sn_top + sp_bottom) / 2)
 
     # tracks and their columns
@@ -380,8 +345,8 @@ def draw(layout):
         y = track_y[track_of[net]]
         if from_top and y > y_end or not from_top and y < y_end:
             raise ValueError(f"net {net} column at {centre:.2f} runs away from its track")
-        art.box(METAL1, centre - 0.08, min(y, y_end), centre + 0.08, max(y, y_end))
-        art.via1(centre, y)
+        art.track(cell, METAL1, centre, y_end, centre, y, 0.16)
+        via1(art, cell, centre, y)
         reach(net, centre)
     for net in ("data", "data_b", "clk", "clk_b", "en", "en_b"):
         reach(net, 0.2)
@@ -391,20 +356,20 @@ def draw(layout):
     check_tracks(spans, track_of)
     for net, (low, high) in spans.items():
         y = track_y[track_of[net]]
-        art.box(METAL2, low - 0.1, y - 0.1, max(high, low + 0.6) + 0.1, y + 0.1)
+        art.track(cell, METAL2, low, y, max(high, low + 0.6), y, 0.2, 0.1)
 
     # rails with their taps
-    art.box(METAL1, 0, 0, width, RAIL)
-    art.place("ptap1", {"w": f"{width - 1.0:.2f}u", "l": "0.5u"}, 0.5, 0.3)
-    art.box(METAL1, 0, rail_bottom, width, rail_top)
-    art.place("ntap1", {"w": f"{width - 2.0:.2f}u", "l": "1u"}, 1.0, rail_bottom + 0.1)
+    art.box(cell, METAL1, 0, 0, width, RAIL)
+    place_pcell(art, cell, "ptap1", {"w": f"{width - 1.0:.2f}u", "l": "0.5u"}, 0.5, 0.3)
+    art.box(cell, METAL1, 0, rail_bottom, width, rail_top)
+    place_pcell(art, cell, "ntap1", {"w": f"{width - 2.0:.2f}u", "l": "1u"}, 1.0, rail_bottom + 0.1)
 
     # wells, implant and thick oxide over whole rows
-    art.box(NWELL, 0.3, p_bottom - 0.9, logic_right, rail_top)
-    art.box(NWELL, x - 0.9, sp_bottom - 0.9, right_edge + 0.9, rail_top)
-    art.box(NWELL, 0.3, rail_bottom - 0.6, width - 0.3, height)
-    art.box(PSD, 0.9, p_bottom - 0.5, logic_right - 0.3, p_bottom + p_height + BAR + 0.15)
-    art.box(THICK_OX, 0, 0, width, height)
+    art.box(cell, NWELL, 0.3, p_bottom - 0.9, logic_right, rail_top)
+    art.box(cell, NWELL, x - 0.9, sp_bottom - 0.9, right_edge + 0.9, rail_top)
+    art.box(cell, NWELL, 0.3, rail_bottom - 0.6, width - 0.3, height)
+    art.box(cell, PSD, 0.9, p_bottom - 0.5, logic_right - 0.3, p_bottom + p_height + BAR + 0.15)
+    art.box(cell, THICK_OX, 0, 0, width, height)
 
     # ports on the left edge, the rails at the top and bottom
     for net in ("data", "data_b", "clk", "clk_b", "en", "en_b"):
@@ -414,19 +379,19 @@ def draw(layout):
     if set(ports) != set(labels):
         raise ValueError(f"ports {ports} against labels {sorted(labels)}")
     for port in ports:
-        art.label(labels[port][0], port, *labels[port][1:])
+        art.label(cell, labels[port][0], port, *labels[port][1:])
     return cell
 
 
-def resistor(art, name, nets, params, x, n_top, columns):
+def resistor(art, cell, name, nets, params, x, n_top, columns):
     """The rppd unit on its side in the nmos row, its ends taken up to their tracks."""
     first, second, body = nets
     if body != "vss":
         raise ValueError(f"{name}: body on {body}, drawn on the substrate")
     y = n_top - 1.0
-    placed = art.place("rppd", {"w": params["w"], "l": params["l"], "b": "0", "ps": "0.18u"}, x + 0.7, y, 3)
+    placed = place_pcell(art, cell, "rppd", {"w": params["w"], "l": params["l"], "b": "0", "ps": "0.18u"}, x + 0.7, y, 3)
     # turned a quarter clockwise, so (x, y) becomes (y, -x)
-    pads = [(y0, -x1, y1, -x0) for x0, y0, x1, y1 in art.shapes(placed, METAL1)]
+    pads = [(y0, -x1, y1, -x0) for x0, y0, x1, y1 in boxes(art, placed, METAL1)]
     ends = sorted(pads)
     if len(ends) < 2:
         raise RuntimeError(f"{name}: no end pads")
@@ -454,9 +419,11 @@ def check_tracks(spans, track_of):
 
 
 if __name__ == "__main__":
+    # -rd out=FILE names the GDS
+    gds = Path(globals().get("out", GDS))
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     top = draw(layout)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    print(f"wrote {GDS}")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    print(f"wrote {gds}")

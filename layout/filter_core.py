@@ -10,116 +10,23 @@ import sys
 
 import pya
 
-sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
+import netlist  # noqa: E402
+from primitives import Drawing  # noqa: E402
 
 CELL = globals().get("cell", "filter_core")
 OUT = globals().get("out", "build/layout/filter_core.gds")
 PNG = globals().get("png")
 
-# gds layer numbers of the kit
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = {  # via between METALS[i] and METALS[i+1]: size, pitch, enclosure below, above
-    0: ("Via1", 0.19, 0.48, 0.05, 0.05),
-    1: ("Via2", 0.19, 0.48, 0.05, 0.05),
-    2: ("Via3", 0.19, 0.48, 0.05, 0.05),
-    3: ("Via4", 0.19, 0.48, 0.05, 0.05),
-    4: ("TopVia1", 0.42, 0.90, 0.10, 0.42),
-}
 POWER = ("avdd", "vss")
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
-LI = {k: ly.layer(*v) for k, v in LAYERS.items()}
+art = Drawing(ly, grid=5)
+box, label, via_array, stack, snap = art.box, art.label, art.via_array, art.stack, art.snap
 
-
-def um(v):
-    # on the 5 nm grid
-    return int(round(v * 200)) * 5
-
-
-def snap(v):
-    return round(v * 200) / 200.0
-
-
-def box(c, layer, x0, y0, x1, y1):
-    c.shapes(LI[layer]).insert(pya.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-
-def label(c, layer, text, x, y):
-    c.shapes(LI[layer + ".text"]).insert(pya.Text(text, pya.Trans(um(x), um(y))))
-
-
-def via_array(c, name, size, pitch, x0, y0, x1, y1):
-    # centred array of cuts inside the box
-    nx = max(1, int((x1 - x0 - size) / pitch) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch) + 1)
-    cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x = cx + (i - (nx - 1) / 2) * pitch
-            y = cy + (j - (ny - 1) / 2) * pitch
-            box(c, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(c, x0, y0, x1, y1, lo, hi):
-    # metal on every level from lo to hi over the box, cuts between
-    a, b = METALS.index(lo), METALS.index(hi)
-    for k in range(a, b + 1):
-        grow = 0.0 if METALS[k] != "TopMetal1" else max(0.0, (1.84 - min(x1 - x0, y1 - y0)) / 2)
-        box(c, METALS[k], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-    for k in range(a, b):
-        name, size, pitch, enc_lo, enc_hi = VIAS[k]
-        e = max(enc_lo, enc_hi) if METALS[k + 1] != "TopMetal1" else 0.45
-        via_array(c, name, size, pitch, x0 + e, y0 + e, x1 - e, y1 - e)
-
-
-# netlists
-
-def parse_value(s):
-    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", s)
-    scale = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
-    return float(m.group(1)) * scale[m.group(2).lower()[:1]]
-
-
-def read_netlist(path, subckts=None):
-    subckts = {} if subckts is None else subckts
-    lines = []
-    for raw in open(path):
-        raw = raw.split("$")[0].rstrip()
-        if not raw.strip() or raw.lstrip().startswith("*"):
-            continue
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    cur = None
-    for line in lines:
-        tok = line.split()
-        key = tok[0].lower()
-        if key == ".include":
-            read_netlist(os.path.join(os.path.dirname(path), tok[1].strip("'\"")), subckts)
-        elif key == ".subckt":
-            cur = {"ports": tok[2:], "insts": []}
-            subckts[tok[1]] = cur
-        elif key == ".ends":
-            cur = None
-        elif cur is not None and key.startswith("x"):
-            params = dict(t.split("=") for t in tok[1:] if "=" in t)
-            plain = [t for t in tok[1:] if "=" not in t]
-            cur["insts"].append({"name": tok[0].lower(), "nodes": plain[:-1], "model": plain[-1],
-                                 "params": params})
-    return subckts
-
-
-NET = read_netlist("circuits/filter_core.sp")
+NET = netlist.read("circuits/filter_core.sp")
 
 
 def fmt(v):
@@ -152,12 +59,11 @@ def spread_stubs(b):
 
 def mos_block(name, model, w, l, ng, d, g, s, bulk):
     pmos = "pmos" in model
-    pc = ly.create_cell("pmosHV" if pmos else "nmosHV", "SG13_dev",
-                        {"w": fmt(w), "l": fmt(l), "ng": str(ng)})
+    pc = art.pcell("pmosHV" if pmos else "nmosHV", {"w": fmt(w), "l": fmt(l), "ng": str(ng)})
     bb = pc.bbox()
-    m1 = sorted([s_.bbox() for s_ in pc.shapes(LI["Metal1"]).each()], key=lambda b_: b_.left)
-    poly = sorted([s_.bbox() for s_ in pc.shapes(LI["GatPoly"]).each()], key=lambda b_: b_.left)
-    act = max([s_.bbox() for s_ in pc.shapes(LI["Activ"]).each()], key=lambda b_: b_.area())
+    m1 = sorted([s_.bbox() for s_ in pc.shapes(art.layer("Metal1")).each()], key=lambda b_: b_.left)
+    poly = sorted([s_.bbox() for s_ in pc.shapes(art.layer("GatPoly")).each()], key=lambda b_: b_.left)
+    act = max([s_.bbox() for s_ in pc.shapes(art.layer("Activ")).each()], key=lambda b_: b_.area())
     assert len(m1) == ng + 1 and len(poly) == ng, (name, len(m1), len(poly))
     wf = act.height() / 1000.0
     xoff = 0.4 - bb.left / 1000.0
@@ -168,14 +74,14 @@ def mos_block(name, model, w, l, ng, d, g, s, bulk):
     b = Block(name, width, height)
     b.kind = "p" if pmos else "n"
     c = b.cell
-    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yd))))
+    art.place(c, pc, xoff, yd)
     X = lambda v: v / 1000.0 + xoff
     Y = lambda v: v / 1000.0 + yd
     ytop = 2.5 + wf
     # tap under the device
-    tap = ly.create_cell("ntap1" if pmos else "ptap1", "SG13_dev", {"w": fmt((width - 1.4) * 1e-6), "l": "1u"})
+    tap = art.pcell("ntap1" if pmos else "ptap1", {"w": fmt((width - 1.4) * 1e-6), "l": "1u"})
     for yt in ([0.0, ytop + 1.3] if top_tap else [0.0]):
-        c.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(0.7), um(yt))))
+        art.place(c, tap, 0.7, yt)
         box(c, "Metal1", 0.7, yt + 0.25, width - 0.7, yt + 0.75)
         via_array(c, "Via1", 0.19, 0.48, 0.75, yt + 0.3, width - 0.75, yt + 0.7)
         box(c, "Metal2", 0.3, yt + 0.3, width - 0.3, yt + 0.7)
@@ -216,23 +122,23 @@ def mos_block(name, model, w, l, ng, d, g, s, bulk):
 def mos(inst, name=None, w=None, ng=None, dummy_net=None):
     d, g, s, bulk = inst["nodes"]
     p = inst["params"]
-    w = parse_value(p["w"]) if w is None else w
+    w = netlist.number(p["w"]) if w is None else w
     ng = int(p.get("ng", "1")) if ng is None else ng
     if dummy_net:
         d = g = s = bulk = dummy_net
-    return mos_block(name or inst["name"], inst["model"], w, parse_value(p["l"]), ng, d, g, s, bulk)
+    return mos_block(name or inst["name"], inst["model"], w, netlist.number(p["l"]), ng, d, g, s, bulk)
 
 
 def rppd_block(name, w, l, bot, top, top_pin=True):
-    pc = ly.create_cell("rppd", "SG13_dev", {"w": fmt(w), "l": fmt(l), "b": "0"})
+    pc = art.pcell("rppd", {"w": fmt(w), "l": fmt(l), "b": "0"})
     bb = pc.bbox()
     width = max(bb.width() / 1000.0 + 0.8, 3.0)
     xoff = (width - bb.width() / 1000.0) / 2 - bb.left / 1000.0
     yoff = 1.2 - bb.bottom / 1000.0
     b = Block(name, width, yoff + bb.top / 1000.0 + 1.2)
     c = b.cell
-    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yoff))))
-    pads = sorted([s_.bbox() for s_ in pc.shapes(LI["Metal1"]).each()], key=lambda b_: b_.bottom)
+    art.place(c, pc, xoff, yoff)
+    pads = sorted([s_.bbox() for s_ in pc.shapes(art.layer("Metal1")).each()], key=lambda b_: b_.bottom)
     for k, r in enumerate(pads):
         x0, x1 = r.left / 1000.0 + xoff, r.right / 1000.0 + xoff
         y0, y1 = r.bottom / 1000.0 + yoff, r.top / 1000.0 + yoff
@@ -252,7 +158,7 @@ def rppd_block(name, w, l, bot, top, top_pin=True):
 
 def cmim_block(name, w, l, top, bot):
     # top plate (first node) on TopMetal1, bottom plate on Metal5, both brought down to Metal2 pins
-    pc = ly.create_cell("cmim", "SG13_dev", {"w": fmt(w), "l": fmt(l)})
+    pc = art.pcell("cmim", {"w": fmt(w), "l": fmt(l)})
     bb = pc.bbox()
     wd = bb.width() / 1000.0
     width = wd + 1.0
@@ -260,7 +166,7 @@ def cmim_block(name, w, l, top, bot):
     yoff = 6.0 - bb.bottom / 1000.0
     b = Block(name, width, 6.0 + bb.height() / 1000.0 + 0.5)
     c = b.cell
-    c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(xoff), um(yoff))))
+    art.place(c, pc, xoff, yoff)
     x0 = 0.5
     # bottom plate tab at the left
     box(c, "Metal5", x0, 1.0, x0 + 3.0, 6.2)
@@ -360,8 +266,7 @@ class Channels:
         c = self.cell
         for r, row in enumerate(self.rows):
             for b, bx in row["blocks"]:
-                c.insert(pya.CellInstArray(b.cell.cell_index(),
-                                           pya.Trans(um(bx + getattr(b, "x_origin", 0.0)), um(row["y"]))))
+                art.place(c, b.cell, bx + getattr(b, "x_origin", 0.0), row["y"])
                 for p in b.pins:
                     ch = r if p["side"] == "below" else r + 1
                     xs = bx + p["xs"]
@@ -369,10 +274,10 @@ class Channels:
                     yt = self.track_y[ch][p["net"]]
                     if p.get("layer") == "Metal3":
                         yp = row["y"] + p["y0"]
-                        box(c, "Metal3", xs - 0.15, min(yp, yt) - 0.15, xs + 0.15, max(yp, yt) + 0.15)
+                        art.track(c, "Metal3", xs, yp, xs, yt, 0.3, 0.15)
                     else:
                         self.via2(xs, yp)
-                        box(c, "Metal3", xs - 0.15, min(yp, yt) - 0.15, xs + 0.15, max(yp, yt) + 0.15)
+                        art.track(c, "Metal3", xs, yp, xs, yt, 0.3, 0.15)
                     self.via2(xs, yt)
                     stubs.append((xs, min(yp, yt), max(yp, yt), p["net"]))
         # tracks
@@ -383,7 +288,7 @@ class Channels:
                 wt = TRACK_W.get(net, 0.4)
                 ext = max(0.3, wt / 2 + 0.15)
                 x0, x1 = min(xs) - ext, max(xs) + 0.3
-                box(c, "Metal2", x0, yt - wt / 2, x1, yt + wt / 2)
+                art.track(c, "Metal2", x0, yt, x1, yt, wt)
                 self.tracks.setdefault(net, []).append((x0, x1, yt))
         # trunks
         for net, x in tx.items():
@@ -439,7 +344,7 @@ def ring(c, x0, y0, x1, y1, wd=1.0):
 
 def draw_opamp():
     sub = NET["opamp"]
-    inst = {i["name"]: i for i in sub["insts"]}
+    inst = {i["name"]: i for i in sub["instances"]}
     used = set()
 
     def dev(name, **kw):
@@ -455,7 +360,7 @@ def draw_opamp():
         i = inst[name]
         used.add(name)
         ng = int(i["params"].get("ng", "1"))
-        w = parse_value(i["params"]["w"])
+        w = netlist.number(i["params"]["w"])
         png = ng // n if ng % n == 0 else ng
         return [mos(i, name="%s_%d" % (name, k), w=w / n, ng=png) for k in range(n)]
 
@@ -470,7 +375,7 @@ def draw_opamp():
     def dummy(name, tag, net, fingers=2):
         i = inst[name]
         ng = int(i["params"].get("ng", "1"))
-        wf = parse_value(i["params"]["w"]) / ng
+        wf = netlist.number(i["params"]["w"]) / ng
         return mos(i, name="%s_dummy_%s" % (name, tag), w=wf * fingers, ng=fingers, dummy_net=net)
 
     c = ly.create_cell("opamp")
@@ -492,14 +397,14 @@ def draw_opamp():
     for n, i in inst.items():
         p = i["params"]
         if i["model"] == "rppd":
-            passive.insert(0, rppd_block(n, parse_value(p["w"]), parse_value(p["l"]), i["nodes"][0], i["nodes"][1]))
+            passive.insert(0, rppd_block(n, netlist.number(p["w"]), netlist.number(p["l"]), i["nodes"][0], i["nodes"][1]))
             used.add(n)
         elif i["model"] == "cap_cmim":
             caps.setdefault((i["nodes"][0], i["nodes"][1], p["w"], p["l"]), []).append(n)
             used.add(n)
     # parallel units of one capacitor in two bridged columns
     for (top, bot, w, l), names in caps.items():
-        w, l = parse_value(w), parse_value(l)
+        w, l = netlist.number(w), netlist.number(l)
         if len(names) == 1:
             passive.append(cmim_block(names[0], w, l, top, bot))
             continue
@@ -568,7 +473,7 @@ def draw_opamp():
 def res_units():
     # the 22 units as legs: each leg a chain of units from its first node
     sub = NET["res_array"]
-    units = [i for i in sub["insts"] if i["model"] == "rppd"]
+    units = [i for i in sub["instances"] if i["model"] == "rppd"]
     legs = {}
     for u in units:
         leg = re.match(r"x(r\d)", u["name"]).group(1)
@@ -578,8 +483,8 @@ def res_units():
 
 def draw_res_array():
     sub, legs = res_units()
-    w = parse_value(legs["r1"][0]["params"]["w"])
-    l = parse_value(legs["r1"][0]["params"]["l"])
+    w = netlist.number(legs["r1"][0]["params"]["w"])
+    l = netlist.number(legs["r1"][0]["params"]["l"])
     vss = sub["ports"][-1]
     # pairs of neighbouring units, nested about the centre, so every leg's centroid is the
     # array's: r1 outermost with its first unit next to the switch, the two-unit leg in the middle
@@ -614,8 +519,8 @@ def draw_res_array():
         blocks.append(rppd_block(u["name"], w, l, ends[j][0], ends[j][1], top_pin=j not in joined))
     blocks.append(rppd_block("res_dummy_r", w, l, vss, vss, top_pin=True))
     tapb = Block("res_tap", 3.0, blocks[0].h)
-    tap = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": fmt((blocks[0].h - 2.0) * 1e-6)})
-    tapb.cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(1.0), um(1.0))))
+    tap = art.pcell("ptap1", {"w": "1u", "l": fmt((blocks[0].h - 2.0) * 1e-6)})
+    art.place(tapb.cell, tap, 1.0, 1.0)
     box(tapb.cell, "Metal1", 1.1, 1.0, 1.9, 2.0)
     via_array(tapb.cell, "Via1", 0.19, 0.48, 1.1, 1.1, 1.9, 1.9)
     box(tapb.cell, "Metal2", 1.0, 1.05, 2.0, 1.95)
@@ -640,14 +545,14 @@ def cap_column(name, w, l, units, pitch):
     plate = w * 1e6 + 1.2
     b = Block(name, plate, 6.0 + len(units) * pitch)
     c = b.cell
-    pc = ly.create_cell("cmim", "SG13_dev", {"w": fmt(w), "l": fmt(l)})
+    pc = art.pcell("cmim", {"w": fmt(w), "l": fmt(l)})
     bb = pc.bbox()
     x0, xr = 0.0, plate
     ys = []
     for k, u in enumerate(units):
         y = 6.0 + k * pitch
         ys.append(y)
-        c.insert(pya.CellInstArray(pc.cell_index(), pya.Trans(um(x0 - bb.left / 1000.0), um(y - bb.bottom / 1000.0))))
+        art.place(c, pc, x0 - bb.left / 1000.0, y - bb.bottom / 1000.0)
     gap = pitch - plate
     nets = [u for u in units if u]
     for k in range(len(units) - 1):
@@ -685,9 +590,9 @@ def dummy_short(c, xc, y1, y2, join=True):
 
 def draw_cap_array():
     sub = NET["cap_array"]
-    units = [i for i in sub["insts"] if i["model"] == "cap_cmim"]
+    units = [i for i in sub["instances"] if i["model"] == "cap_cmim"]
     size = (units[0]["params"]["w"], units[0]["params"]["l"])
-    w, l = parse_value(size[0]), parse_value(size[1])
+    w, l = netlist.number(size[0]), netlist.number(size[1])
     rows = 5
     groups = {}
     extra = []
@@ -714,7 +619,7 @@ def draw_cap_array():
     blocks = []
     for u in extra:
         p = u["params"]
-        blocks.append(cmim_block(u["name"], parse_value(p["w"]), parse_value(p["l"]), u["nodes"][0], u["nodes"][1]))
+        blocks.append(cmim_block(u["name"], netlist.number(p["w"]), netlist.number(p["l"]), u["nodes"][0], u["nodes"][1]))
     blocks.append(cap_column("cap_dummy_l", w, l, [None] * (rows + 1), pitch))
     for k, key in enumerate(order):
         blocks.append(cap_column("cap_col%d" % k, w, l, [key] * rows + [None], pitch))
@@ -762,7 +667,7 @@ def switch_block(mapping):
     b = Block("dac_switch_place", bb.width() / 1000.0 + 6.0, bb.height() / 1000.0 + 2.0)
     b.kind = None
     c = b.cell
-    c.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x0), um(y0))))
+    art.place(c, cell, x0, y0)
     ports = NET["dac_switch"]["ports"]
     b.labels = {}
     for p in ports:
@@ -772,7 +677,7 @@ def switch_block(mapping):
         # the metal shape that carries a port's label, in the placed cell's frame
         layer, x, y = labels[net]
         it = cell.begin_shapes_rec(ly.layer(layer, 0))
-        pt = pya.Point(um(x), um(y))
+        pt = pya.Point(art.dbu(x), art.dbu(y))
         while not it.at_end():
             r = it.shape().bbox().transformed(it.trans())
             if r.contains(pt):
@@ -805,7 +710,7 @@ def switch_block(mapping):
 
 def draw_filter_core():
     core = NET["filter_core"]
-    insts = {i["name"]: i for i in core["insts"]}
+    insts = {i["name"]: i for i in core["instances"]}
 
     def mapping(name):
         i = insts[name]

@@ -10,27 +10,13 @@ among them, is kept as it is.
 
 usage: merge_fingers.py IN.spice OUT.spice
 """
-import re
 import sys
 
+from netlist import NetlistError, joined, number
+
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def number(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise NetlistError(f"not a number: {text}")
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
 
 
 def mos(line):
@@ -94,17 +80,6 @@ def merge(lines):
         fields += [f"{key}={value}" for key, value in group["fixed"]]
         out.append(" ".join(fields) + "\n")
     return out, len(order)
-
-
-def joined(lines):
-    # continuation lines folded into the line they continue
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] = out[-1].rstrip("\n") + " " + line[1:].strip() + "\n"
-        else:
-            out.append(line)
-    return out
 
 
 def main(argv):
