@@ -103,7 +103,7 @@ noise-contributions:
 	$(PYTHON) model/noise_contributions.py build/signoff/audiodac.sim.noise/spec/noise/$(NOISE_CORNER)/noise_low.txt xlow
 
 # whole channel at typical, plot of out through wake-up and the step
-channel: rtl python-plot
+channel: rtl layout extracted python-plot
 	$(SIGNOFF) sim signoff/audiodac.toml channel --corner tt --samples 0
 	$(PYTHON) tools/plot_channel.py build/signoff/audiodac.sim.channel/spec/channel/tt/channel_out.txt doc/channel_tt.png
 

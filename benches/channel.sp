@@ -13,7 +13,8 @@ rclk clk_s clk 50
 ven enable_s 0 pwl(0 0 2u 0 2.001u {vdd_logic})
 ren enable_s enable 50
 
-* logic with its sample source, code step right after the first strobe from 60 us
+* logic with its sample source, code step at the first clock from 53.418 us, four
+* idle periods after the settled window may start
 abridge_in [clk enable] [clk_d enable_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd_logic} in_high={0.5*vdd_logic} rise_delay=10p fall_delay=10p
 alogic [clk_d enable_d] [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d stepped_d] logic
@@ -34,14 +35,17 @@ xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp a
 .control
 set num_threads=1
 save v(out) v(enable) v(stepped) v(avdd) v(dvdd) i(v.xboard.vavdd) i(v.xboard.vdvdd)
-* The step mean ends 100 us after the strobe at 70.5 us.
-tran 20n 171u
+* The step mean ends 100 us after the code step near 53.42 us.
+tran 20n 154u
 
 * edges
 let half = v(dvdd)[0] / 2
 meas tran t_enable when v(enable)=$&half rise=1
 meas tran t_step when v(stepped)=$&half rise=1
-let t_settle_from = t_step - 20u
+* The settled value is the mean over four whole 1010 periods, which the
+* noiseless transient needs no more than. It starts at least 50 us after
+* enable, so that any wake-up the row allows can be judged.
+let t_settle_from = t_step - 8 * 177.154195e-9
 let t_mean_from = t_step + 90u
 let t_mean_to = t_step + 100u
 
@@ -57,6 +61,11 @@ let outside = (deviation gt 1m) * awake
 let t_last = vecmax(time * outside)
 let t_wake_us = (t_last - t_enable) * 1e6
 let pop_mv = vecmax(deviation * awake) * 1e3
+
+if t_settle_from lt t_enable + 50u
+  echo "error: settled window starts $&t_settle_from s, under 50 us after enable"
+  let window_early = no_such_vector
+end
 
 * A wake-up still running in the settled-value window would make every figure
 * wrong, so the run stops there with an error instead of printing them.

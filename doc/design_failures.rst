@@ -462,3 +462,52 @@ Noise density missing from the noise bench
 The datasheet's noise plot found no spectrum, because the noise bench printed
 only the integrated plot. It now also writes the density with the switch held
 high (noise_high_density.txt).
+
+KLayout runs that started together
+----------------------------------
+A clean-clone CI run went red in the miller_cap fault's build with "No such
+file or directory: /tmp/ptap1_code_pre.py" and "pcell pmosHV ... was not
+drawn". The kit's PCell library writes each preprocessed module to the
+temporary folder under a fixed name, imports it and deletes it, and signoff
+builds the two layout faults at once. Every KLayout run that the Makefile
+starts now gets a fresh folder of its own under build/tmp.
+tests/tools/test_layout_race.py starts four runs of layout/dac_switch.py at
+once, three times over, and fails on any that draws fewer devices than the
+netlist holds. With one shared folder it failed 3 of 12 runs.
+
+Channel command on a fresh clone
+--------------------------------
+`make channel` stopped on a fresh clone with "there is no file
+build/extracted/filter_core_merged.spice", because it built only the logic.
+It now draws and extracts the core first.
+
+Charge error and the time step
+------------------------------
+The charge error Q01 + Q10 - Q00 - Q11 is about 1e-5 of one period's charge,
+and the earlier switch deck (gear, reltol 1e-4, 0.2 ns maximum step) read
+-0.185 fC at tt on the extracted switch where finer runs read -0.03 to
+-0.05 fC. A maximum step alone did not converge it (gear reltol 1e-5 read
+-0.105 fC at 0.2 ns and -0.027 fC at 0.05 ns), because the steps at the edges
+are set by the local error. The charge bench runs trapezoidal integration at
+reltol 1e-5 with trtol 1 and a 1 ns maximum step, which reads -0.037 fC at tt
+against -0.036 fC at reltol 1e-6 and -0.037 fC with gear at reltol 1e-6 and
+trtol 0.3, in 23 CPU seconds. The periods after the second switch edge gave
+the same charge error as those after the sixth within 0.01 fC, so the bench
+stops at 1 us. Its pattern starts one period late, because at ss_hot the
+first switch edge found the flop already high and the first period held no
+transition.
+
+Switch path resistances
+-----------------------
+The plan put 0.028 fC on the charge error for each ohm of difference between
+the two sides' path resistances, so the switch's 33.7 and 23.8 Ohm at tt
+would give about -0.3 fC. On the extracted switch at tt, 10 Ohm more in the
+vrefp track moved the charge error by -0.091 fC and 10 Ohm more in the vrefn
+track by +0.067 fC, about 0.008 fC per ohm or a third of the plan's figure.
+A trial with the n switch cut from
+72 to 52 um (its Ron close to the p side's over the corners) and its make
+pull-up from 13 to 9.4 um moved every corner by -0.07 to -0.09 fC without
+narrowing the spread between corners (-0.233 to -0.016 fC against -0.163 to
++0.055 fC as drawn), so the switch stays as drawn. As drawn, the charge error
+lies within -0.268 to +0.160 fC over 8 seeds at each of the four corners,
+inside the 0.35 fC design target.

@@ -37,8 +37,8 @@ SINE_VOLTS = 0.1
 SINE_SETTLE = 2000
 SINE_RECORD = 7056             # 25 cycles of 20 kHz
 
-# bound of the project's skew row, which the seeded skew stays within
-SKEW_BOUND_PS = 15.0
+# bound of the project's charge-error row, which every mismatch seed stays within
+CHARGE_ERROR_BOUND_FC = 0.5
 
 # seeds by name, as the ASCII of the name
 SEEDS = {"tone": int.from_bytes(b"tone", "big")}
@@ -75,9 +75,10 @@ def figures_of(log_text, names, deck):
     return found
 
 
-def run_deck(folder, block, includes, names):
+def run_deck(folder, block, includes, names, source=None):
     """Run one block deck with the corner's header and netlist, and read its figures."""
-    lines = (BLOCKS / f"{block}.sp").read_text().splitlines()
+    source = source or BLOCKS / f"{block}.sp"
+    lines = source.read_text().replace("$ROOT", str(ROOT)).splitlines()
     deck = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
     path = folder / f"{block}.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -134,28 +135,32 @@ def measured_charges(switch):
     return charges
 
 
-def skew_used(charges, skew_ps):
-    """The corner's skew, or where it lies within the row's bound, the bound.
+def charge_error(charges):
+    return charges["01"] + charges["10"] - charges["00"] - charges["11"]
 
-    The bound is taken on the side that leaves the larger charge error
-    Q01 + Q10 - Q00 - Q11, because near zero the sign of the crossings' skew
-    says nothing about the side a mismatch seed moves it to.
+
+def error_used(error):
+    """The corner's charge error, or where it lies within the row's bound, the bound on its side.
+
+    Every mismatch seed of the charge-error row stays within the bound, so a
+    model that takes the bound holds for each of them.
     """
-    if abs(skew_ps) >= SKEW_BOUND_PS:
-        return skew_ps
-    rate = (charges["11"] - charges["00"]) / PERIOD
-    error = charges["01"] + charges["10"] - charges["00"] - charges["11"]
-    return max((SKEW_BOUND_PS, -SKEW_BOUND_PS),
-               key=lambda bound: abs(error - rate * (bound - skew_ps) * 1e-12))
+    bound = CHARGE_ERROR_BOUND_FC * 1e-15
+    if abs(error) >= bound:
+        return error
+    return bound if error > 0 else -bound
 
 
-def switch_charges(charges, skew_ps, used_ps):
-    """Charge per pair of bits, the rising edge moved from the measured skew to the one used.
+def switch_charges(charges, error):
+    """Charge per pair of bits with the charge error moved to the one given.
 
-    A rising edge later by dt removes (Q11 - Q00) / T times dt from the 01 period.
+    The change is shared equally by the two transitions, 01 and 10, so the
+    odd part Q01 - Q10, which a pure delay sets, stays as measured.
     """
     moved = dict(charges)
-    moved["01"] -= (charges["11"] - charges["00"]) / PERIOD * (used_ps - skew_ps) * 1e-12
+    extra = (error - charge_error(charges)) / 2
+    moved["01"] += extra
+    moved["10"] += extra
     return moved
 
 
@@ -229,18 +234,21 @@ def main():
     opamp = run_deck(folder, "opamp_open_loop", cells + [ROOT / "circuits/opamp.sp"],
                      [f"oa{k}_{name}" for k in (1, 2)
                       for name in ("gain", "pole1_hz", "ugf_hz", "lag_deg")])
-    switch = run_deck(folder, "switch_charge", cells + [pdk / STDCELLS],
+    # the charge bench's own deck, so that the model takes what the row bounds
+    switch = run_deck(folder, "charge", cells + [pdk / STDCELLS],
                       ["charge_00_pc", "charge_01_pc", "charge_10_pc", "charge_11_pc",
-                       "t_rise_ps", "t_fall_ps", "skew_ps", "measured_period_ns"])
+                       "charge_error_fc", "t_rise_ps", "t_fall_ps", "skew_ps", "measured_period_ns"],
+                      source=ROOT / "benches" / "charge.sp")
     held = run_deck(folder, "held_filter", cells + [ROOT / "benches/held_channel.sp"],
                     ["out_v", "atten20k_db", "inband_uvrms"])
 
     if abs(switch["measured_period_ns"] * 1e-9 / PERIOD - 1) > 1e-3:
         raise BenchError(f"switch deck clock period {switch['measured_period_ns']} ns")
-    skew_ps = switch["skew_ps"]
+    # The deck prints the charges to six digits, 0.01 fC, and its charge error
+    # from the unrounded charges, so the model sets the error from the latter.
     measured = measured_charges(switch)
-    used_ps = skew_used(measured, skew_ps)
-    charges = switch_charges(measured, skew_ps, used_ps)
+    used = error_used(switch["charge_error_fc"] * 1e-15)
+    charges = switch_charges(measured, used)
 
     parameters = {"period": PERIOD}
     for name, count in UNITS_IN_R.items():
@@ -287,9 +295,9 @@ def main():
     print(f"atten20k_error_db = {abs(atten_model - held['atten20k_db']):.4f}")
     print(f"atten20k_model_db = {atten_model:.4f}")
     print(f"atten20k_transistor_db = {held['atten20k_db']:.4f}")
-    print(f"skew_ps = {skew_ps:.2f}")
-    print(f"skew_used_ps = {used_ps:.2f}")
-    print(f"charge_error_fc = {(charges['01'] + charges['10'] - charges['00'] - charges['11']) * 1e15:.3f}")
+    print(f"skew_ps = {switch['skew_ps']:.2f}")
+    print(f"charge_error_fc = {switch['charge_error_fc']:.3f}")
+    print(f"charge_error_used_fc = {charge_error(charges) * 1e15:.3f}")
     print(f"noise_uvrms = {noise_uvrms:.3f}")
     print(f"model_noise_uvrms = {model_noise_uvrms(parameters, white, flicker):.3f}")
     for k in (1, 2):

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module channel_stimulus #(
-    parameter longint STEP_TIME_NS = 60000
+    parameter longint STEP_TIME_NS = 53418
 ) (
     input  logic [1:0] control,
     output logic [7:0] channel
@@ -33,9 +33,11 @@ module channel_stimulus #(
         if (!$value$plusargs("step_time_ns=%d", step_time_ns))
             step_time_ns = STEP_TIME_NS;
 
-    // code step at the first strobe from the step time on
+    // code step at the first clock from the step time on
+    // The new code waits for the next strobe, so the output has less of the
+    // 100 us to settle than it would with a step taken at a strobe.
     always_ff @(posedge clk)
-        if (sample_load && !stepped && $time >= step_time_ns) begin
+        if (!stepped && $time >= step_time_ns) begin
             sample <= 16'sd16384;
             stepped <= 1'b1;
         end

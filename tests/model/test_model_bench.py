@@ -30,33 +30,27 @@ def charges(error_fc=0.0):
     return measured
 
 
-@pytest.mark.parametrize("measured, used", [(20, 20), (-20, -20), (15, 15), (-15, -15)])
-def test_skew_outside_the_bound_is_kept(measured, used):
-    assert bench.skew_used(charges(), measured) == measured
+@pytest.mark.parametrize("error_fc", [0.6, -0.6, 0.5, -0.5])
+def test_error_outside_the_bound_is_kept(error_fc):
+    assert bench.error_used(error_fc * 1e-15) == error_fc * 1e-15
 
 
-@pytest.mark.parametrize("error_fc, used", [(-0.5, 15), (0.5, -15)])
-def test_bound_taken_on_the_side_of_the_larger_charge_error(error_fc, used):
-    # a later rising edge lowers Q01, so a negative error grows with +15 ps
-    for skew in (-5.0, 0.0, 5.0):
-        assert bench.skew_used(charges(error_fc), skew) == used
+@pytest.mark.parametrize("error_fc, used_fc", [(-0.2, -0.5), (0.2, 0.5), (-0.01, -0.5), (0.01, 0.5)])
+def test_bound_taken_on_the_side_of_the_corner_error(error_fc, used_fc):
+    assert bench.error_used(error_fc * 1e-15) == pytest.approx(used_fc * 1e-15, rel=1e-12)
 
 
-def test_bound_side_against_a_skew_near_the_bound():
-    # -0.3 fC with 14 ps measured: +15 adds 1 ps, -15 removes 29 ps and flips the error
-    assert bench.skew_used(charges(-0.3), 14.0) == -15
-
-
-def test_rising_edge_moves_by_the_extra_skew():
-    period = bench.PERIOD
-    rate = (2.458e-12 + 2.458e-12) / period
-    measured = bench.measured_charges(SWITCH)
-    late = bench.switch_charges(measured, 5.0, 15.0)
-    assert late["01"] == pytest.approx(2.469e-12 - rate * 10e-12, rel=1e-12)
-    early = bench.switch_charges(measured, -5.0, -15.0)
-    assert early["01"] == pytest.approx(2.469e-12 + rate * 10e-12, rel=1e-12)
-    assert early["00"] == late["00"] and early["10"] == late["10"] and early["11"] == late["11"]
-    assert bench.switch_charges(measured, 20.0, 20.0)["01"] == pytest.approx(2.469e-12)
+def test_charges_moved_to_the_error_used():
+    measured = charges(-0.1)
+    moved = bench.switch_charges(measured, -0.5e-15)
+    assert bench.charge_error(moved) == pytest.approx(-0.5e-15, rel=1e-9)
+    # both transitions take half, the odd part and the steady pairs stay
+    assert moved["01"] - measured["01"] == pytest.approx(-0.2e-15, rel=1e-6)
+    assert moved["10"] - measured["10"] == pytest.approx(-0.2e-15, rel=1e-6)
+    assert moved["01"] - moved["10"] == pytest.approx(measured["01"] - measured["10"], rel=1e-12)
+    assert moved["00"] == measured["00"] and moved["11"] == measured["11"]
+    larger = bench.switch_charges(charges(0.3), 0.5e-15)
+    assert bench.charge_error(larger) == pytest.approx(0.5e-15, rel=1e-9)
 
 
 def test_switch_charges_with_one_sign_fail():

@@ -12,6 +12,14 @@ filter core and the switch are drawn in KLayout from the kit's PCells, and the
 transistor rows are judged on their extraction. The integrator's reference is
 the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
+Two commands cover most use, from a fresh clone with the tools listed under
+Using it on the machine:
+
+| Command | What it does |
+|---|---|
+| `make channel` | draws and extracts the core, then simulates the whole channel at tt and writes doc/channel_tt.png |
+| `make test` | builds everything, runs the Icarus and Python tests, then `signoff run` on each configuration; CI runs this through `.ci/run` |
+
 ```
              1.2 V logic (sg13g2_stdcell)        level shifters           3.3 V analog (sg13_hv)
  sample[15:0] -> CIC x128 -> modulator -> data ---> ls -+
