@@ -11,6 +11,13 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC_TESTS := $(basename $(notdir $(wildcard tests/logic/*_test.sv)))
 
+# the kit's cell models, for the cells that the clock gate instantiates
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_MODELS  := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+# Icarus prints a line for each ifnone timing path of the models, which it does
+# not simulate, so these builds show their messages without those lines.
+KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
+
 .PHONY: all rtl layout extracted crossings logic-test model-test model-long flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test
 
 all: rtl layout extracted
@@ -37,15 +44,20 @@ build/layout/%.gds: layout/%.py $(wildcard layout/*.py) $(wildcard circuits/*.sp
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)
 
-$(COSIM): $(RTL) benches/cosim/channel_stimulus.sv
+$(COSIM): $(RTL) benches/cosim/channel_stimulus.sv $(KIT_MODELS)
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -s channel_stimulus -o $@ $^
+	$(IVERILOG) -g2012 -Wall -s channel_stimulus -o $@ $(filter %.sv,$^) $(addprefix -l ,$(KIT_MODELS)) \
+	  > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
+	@grep -v '$(KIT_SORRY)' $@.log || true
 
 # short Icarus tests, each self-checking; a failed check stops make
-logic-test: $(RTL)
+logic-test: $(RTL) $(KIT_MODELS)
 	mkdir -p build/logic
 	@set -e; for t in $(LOGIC_TESTS); do \
-	  $(IVERILOG) -g2012 -Wall -I tests/logic -s $$t -o build/logic/$$t.vvp tests/logic/$$t.sv $(RTL); \
+	  $(IVERILOG) -g2012 -Wall -I tests/logic -s $$t -o build/logic/$$t.vvp tests/logic/$$t.sv $(RTL) \
+	    $(addprefix -l ,$(KIT_MODELS)) > build/logic/$$t.compile.log 2>&1 \
+	    || { cat build/logic/$$t.compile.log; exit 1; }; \
+	  grep -v '$(KIT_SORRY)' build/logic/$$t.compile.log || true; \
 	  $(VVP) -n build/logic/$$t.vvp > build/logic/$$t.log || { cat build/logic/$$t.log; exit 1; }; \
 	  cat build/logic/$$t.log; \
 	done

@@ -7,6 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic" / "bench"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 COUNT_LINES = {
     "failures": re.compile(r"(pass|FAIL) ([a-z0-9_]+): (\d+) mismatches in \d+ looks, \d+ clocks saturated"),
@@ -70,6 +71,19 @@ def read_log(text, figure):
     return total
 
 
+def kit_models():
+    """The kit's cell models, for the cells that the RTL instantiates."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models are not found")
+    folder = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = [folder / name for name in KIT_MODELS]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"missing kit model {model}")
+    return models
+
+
 def simulate(top, sources, figure, run_dir):
     """Compile and run one bench in run_dir, and read its log."""
     binary = run_dir / f"{top}.vvp"
@@ -77,6 +91,8 @@ def simulate(top, sources, figure, run_dir):
     log_path = run_dir / f"{top}.log"
     command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)]
     command += [str(path) for path in sources] + [str(path) for path in RTL]
+    for model in kit_models():
+        command += ["-l", str(model)]
     try:
         with open(compile_log, "w") as log:
             compiled = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)

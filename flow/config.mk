@@ -32,8 +32,5 @@ export HOLD_SLACK_MARGIN = 0.1
 # fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# parasitics and the clock gate exception, after every stage reads its SDC
-export LAYER_PARASITICS_FILE = $(DESIGN_DIR)/stage.tcl
-
 # corner slacks and output paths of the finished design
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_report.tcl

@@ -32,9 +32,6 @@ set_min_delay 0.0 -to [get_ports {data dac_clk}]
 # enable low and rst_n clear data and dac_clk at once, with or without a clock
 set_false_path -from [get_ports {enable rst_n}] -to [get_ports {data dac_clk}]
 
-# the clock gate latch's exception is applied by stage.tcl, because write_sdc
-# drops it between stages
-
 # 5% derate on every cell and net, both corners
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -30,7 +30,7 @@ def read_report(path):
 
 
 # report_checks -format end
-GROUP_LINE = re.compile(r"^(max|min)_delay/(setup|hold) group \S.*$")
+GROUP_LINE = re.compile(r"^(max|min)_delay/(setup|hold) group (?P<group>\S.*)$")
 ENDPOINT_LINE = re.compile(
     r"^(?P<endpoint>\S.*?)\s+(?P<required>-?\d+\.\d+)\s+(?P<actual>-?\d+\.\d+)"
     r"\s+(?P<slack>-?\d+\.\d+) \((?P<state>MET|VIOLATED)\)$")
@@ -41,14 +41,22 @@ TABLE_LINES = (
 )
 SECTION_LINE = re.compile(r"^corner (?P<corner>\S+) (?P<check>setup|hold)$")
 
+# OpenSTA's group of the clock-gating checks that it infers, and the enable pin
+# of the gate that makes dac_clk
+CLOCK_GATE_GROUP = "gated clock"
+CLOCK_GATE_ENABLE = re.compile(r"^clock_gate\.gate/B \(sg13g2_and2_\d+\)$")
 
-def endpoint_slacks(lines, check):
-    """Slacks of one section's endpoint rows, each checked against its own columns."""
-    slacks = []
+
+def endpoint_rows(lines, check):
+    """Group, endpoint and slack of one section's endpoint rows, each checked against its own columns."""
+    rows = []
+    group = None
     for line in lines:
-        if GROUP_LINE.match(line):
+        heading = GROUP_LINE.match(line)
+        if heading:
             if ("setup" in line) != (check == "setup"):
                 raise FlowError(f"{check} section holds another check: {line!r}")
+            group = heading["group"]
             continue
         if any(pattern.match(line) for pattern in TABLE_LINES):
             continue
@@ -63,12 +71,14 @@ def endpoint_slacks(lines, check):
             raise FlowError(f"slack does not follow from its columns: {line!r}")
         if (slack < 0) != (row["state"] == "VIOLATED"):
             raise FlowError(f"slack sign against its state: {line!r}")
-        slacks.append(slack)
-    return slacks
+        if group is None:
+            raise FlowError(f"endpoint row before its group: {line!r}")
+        rows.append((group, row["endpoint"], slack))
+    return rows
 
 
-def parse_corner_slacks(text, corners=CORNERS):
-    """Worst slack of every corner and check, from the report of corner_report.tcl."""
+def read_sections(text, corners):
+    """Endpoint rows of every corner and check, from the report of corner_report.tcl."""
     sections = {}
     current = None
     for raw in text.splitlines():
@@ -86,19 +96,39 @@ def parse_corner_slacks(text, corners=CORNERS):
             raise FlowError(f"line before the first section: {line!r}")
         sections[current].append(line)
 
-    worst = {}
+    rows = {}
     for corner in corners:
         for check in ("setup", "hold"):
             if (corner, check) not in sections:
                 raise FlowError(f"no {check} section for corner {corner}")
-            slacks = endpoint_slacks(sections[(corner, check)], check)
-            if not slacks:
+            rows[(corner, check)] = endpoint_rows(sections[(corner, check)], check)
+            if not rows[(corner, check)]:
                 raise FlowError(f"no timed endpoint in the {check} section of corner {corner}")
-            worst[(corner, check)] = min(slacks)
-    extra = set(sections) - set(worst)
+    extra = set(sections) - set(rows)
     if extra:
         raise FlowError(f"unexpected sections {sorted(extra)}")
-    return worst
+    return rows
+
+
+def parse_corner_slacks(text, corners=CORNERS):
+    """Worst slack of every corner and check, from the report of corner_report.tcl."""
+    return {key: min(slack for _, _, slack in rows)
+            for key, rows in read_sections(text, corners).items()}
+
+
+def parse_clock_gate_slacks(text, corners=CORNERS):
+    """Slack of the clock-gating check at the gate that makes dac_clk, for every corner and check."""
+    slacks = {}
+    for (corner, check), rows in read_sections(text, corners).items():
+        gate_rows = [(endpoint, slack) for group, endpoint, slack in rows if group == CLOCK_GATE_GROUP]
+        if not gate_rows:
+            raise FlowError(f"no clock gating check in the {check} section of corner {corner}")
+        if len(gate_rows) != 1 or not CLOCK_GATE_ENABLE.match(gate_rows[0][0]):
+            ends = ", ".join(endpoint for endpoint, _ in gate_rows)
+            raise FlowError(f"the clock gating check of corner {corner} {check} ends at {ends}, "
+                            "not at the gate that makes dac_clk")
+        slacks[(corner, check)] = gate_rows[0][1]
+    return slacks
 
 
 # detailed_route -output_drc
@@ -190,7 +220,9 @@ def main():
     run_logged(["openroad", "-no_init", "-exit", str(FLOW_DIR / "power.tcl")],
                work / "power.log", env)
 
-    slacks = parse_corner_slacks(read_report(reports / "6_corner_slack.rpt"))
+    corner_report = read_report(reports / "6_corner_slack.rpt")
+    slacks = parse_corner_slacks(corner_report)
+    gate_slacks = parse_clock_gate_slacks(corner_report)
     violations = parse_drc_count(read_report(reports / "5_route_drc.rpt"),
                                  read_report(logs / "5_2_route.log"))
     power = parse_power_uw(read_report(reports / "6_power_typ.rpt"))
@@ -198,6 +230,8 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[(corner, 'setup')]:.3f}")
         print(f"hold_slack_{corner}_ns = {slacks[(corner, 'hold')]:.3f}")
+        print(f"clock_gate_setup_{corner}_ns = {gate_slacks[(corner, 'setup')]:.3f}")
+        print(f"clock_gate_hold_{corner}_ns = {gate_slacks[(corner, 'hold')]:.3f}")
     print(f"route_violations = {violations}")
     print(f"power_typ_uw = {power:.3g}")
 

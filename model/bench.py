@@ -25,6 +25,9 @@ BLOCKS = ROOT / "model" / "blocks"
 MODEL_SOURCES = ["audiodac_model_pkg.sv", "audiodac_switch_model.sv", "audiodac_noise_model.sv",
                  "audiodac_filter_model.sv", "audiodac_model_tb.sv"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the kit's cell models, for the cells that the clock gate instantiates
+STDCELL_MODELS = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+                  "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
 
 CLOCK_HZ = 5.6448e6
 PERIOD = 1.0 / CLOCK_HZ
@@ -192,7 +195,13 @@ def model_noise_uvrms(parameters, white, flicker):
 def build_model(folder):
     """Icarus build of the model around the landed logic, as model.vvp in folder."""
     sources = [ROOT / "model" / name for name in MODEL_SOURCES] + sorted((ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp"] + [str(s) for s in sources],
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    libraries = []
+    for name in STDCELL_MODELS:
+        if not (pdk / name).is_file():
+            raise BenchError(f"missing kit cell model {pdk / name}")
+        libraries += ["-l", str(pdk / name)]
+    build = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp"] + [str(s) for s in sources] + libraries,
                            cwd=folder, capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"model build failed: {build.stdout}{build.stderr}")

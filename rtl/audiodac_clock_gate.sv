@@ -9,13 +9,22 @@ module audiodac_clock_gate (
 
     logic enable_latched;
 
-    // the latch has a reset of its own because gated_clk must fall even with clk stopped high
-    always_latch
-        if (!clear_n)
-            enable_latched = 1'b0;
-        else if (!clk)
-            enable_latched = enable;
+    // The latch is the kit's reset latch, because gated_clk must fall even with
+    // clk stopped high and synthesis folds the clear of a behavioural latch into
+    // its gate. The gate is a kit cell too, so that the flow finds it by name.
+    // enable latch, open while clk is low
+    sg13g2_dllrq_1 latch (
+        .D       (enable),
+        .GATE_N  (clk),
+        .RESET_B (clear_n),
+        .Q       (enable_latched)
+    );
 
-    assign gated_clk = clk & enable_latched;
+    // clock gate
+    sg13g2_and2_1 gate (
+        .A (clk),
+        .B (enable_latched),
+        .X (gated_clk)
+    );
 
 endmodule

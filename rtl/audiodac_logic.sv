@@ -49,8 +49,10 @@ module audiodac_logic (
     );
 
     // bit stream register
-    // data follows sw_en by one clock to meet the first dac_clk pulse with its first bit
-    always_ff @(posedge clk or negedge clear_n)
+    // dac_clk clocks data, so that its first bit leaves with the first dac_clk pulse,
+    // one clock after sw_en, and the flow times the gate that makes dac_clk as a
+    // clock gate, which OpenSTA does only for a gate that clocks a register.
+    always_ff @(posedge dac_clk or negedge clear_n)
         if (!clear_n)
             data <= 1'b0;
         else

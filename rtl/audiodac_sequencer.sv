@@ -12,10 +12,11 @@ module audiodac_sequencer (
     output logic clamp
 );
 
-    // OA2's output stage waits 80 clocks (14.2 us) for a bias that may take 10 us
-    // to start and for its first stage to settle
-    localparam int DRIVE_DELAY = 80;
-    localparam int RELEASE_DELAY = 128;
+    // OA2's output stage waits 40 clocks (7.1 us) for the bias, which starts in 2.0
+    // to 3.5 us as drawn, and for its first stage to settle. The clamp releases at
+    // 72 clocks (12.8 us), early, to leave the filter time to settle from the pop.
+    localparam int DRIVE_DELAY = 40;
+    localparam int RELEASE_DELAY = 72;
 
     // each output is a state bit of its own to keep decode glitches away from the shifters
     typedef enum logic [1:0] {

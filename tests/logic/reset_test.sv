@@ -52,7 +52,7 @@ module reset_test;
 
         #30 enable = 1'b1;
         wait (bias_en === 1'b1);
-        watch(120);
+        watch(64);
         check("wake_known", unknowns == 0, $sformatf("%0d of %0d looks unknown", unknowns, looks));
         check("wake_state", clamp === 1'b1 && sw_en === 1'b1, $sformatf("outputs %b", outputs));
 

@@ -46,9 +46,9 @@ module sequencer_test;
               $sformatf("%.3f clocks after enable", to_bias));
         check({name, "_sw_en"}, sw_time == bias_time,
               $sformatf("%.3f clocks from bias_en", cycles(bias_time, sw_time)));
-        check({name, "_drive_en"}, to_drive > 79.99 && to_drive < 80.01,
+        check({name, "_drive_en"}, to_drive > 39.99 && to_drive < 40.01,
               $sformatf("%.3f clocks after bias_en", to_drive));
-        check({name, "_clamp_release"}, to_release > 127.99 && to_release < 128.01,
+        check({name, "_clamp_release"}, to_release > 71.99 && to_release < 72.01,
               $sformatf("%.3f clocks after bias_en", to_release));
         check({name, "_first_dac_clk"}, to_dac_clk > 0.99 && to_dac_clk < 1.01,
               $sformatf("%.3f clocks after sw_en", to_dac_clk));

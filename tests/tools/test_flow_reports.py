@@ -110,3 +110,42 @@ def test_flow_without_orfs_prints_nothing(tmp_path):
                             capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+GATED = (CASES / "flow_corner_slack_clock_gate.rpt").read_text()
+
+
+def test_clock_gate_slacks_of_each_corner():
+    gate = flow_run.parse_clock_gate_slacks(GATED)
+    assert gate[("slow", "setup")] == pytest.approx(88.00)
+    assert gate[("slow", "hold")] == pytest.approx(0.34)
+    assert gate[("fast", "setup")] == pytest.approx(88.33)
+    assert gate[("fast", "hold")] == pytest.approx(0.15)
+
+
+def test_clock_gate_rows_count_in_the_worst_slack():
+    text = GATED.replace("clock_gate.gate/B (sg13g2_and2_1)      88.76   88.91    0.15 (MET)",
+                         "clock_gate.gate/B (sg13g2_and2_1)      88.76   88.81    0.05 (MET)")
+    assert flow_run.parse_corner_slacks(text)[("fast", "hold")] == pytest.approx(0.05)
+    assert flow_run.parse_clock_gate_slacks(text)[("fast", "hold")] == pytest.approx(0.05)
+
+
+def test_report_without_clock_gate_check_fails():
+    with pytest.raises(flow_run.FlowError, match="no clock gating check in the setup section of corner slow"):
+        flow_run.parse_clock_gate_slacks(SLACKS)
+
+
+def test_missing_clock_gate_group_of_one_corner_fails():
+    fast_hold = GATED.index("corner fast hold")
+    start = GATED.index("min_delay/hold group gated clock", fast_hold)
+    end = GATED.index("min_delay/hold group clk", fast_hold)
+    text = GATED[:start] + GATED[end:]
+    with pytest.raises(flow_run.FlowError, match="no clock gating check in the hold section of corner fast"):
+        flow_run.parse_clock_gate_slacks(text)
+
+
+def test_clock_gate_check_at_another_gate_fails():
+    text = GATED.replace("clock_gate.gate/B (sg13g2_and2_1)     177.50",
+                         "cic.gate/B (sg13g2_and2_1)            177.50")
+    with pytest.raises(flow_run.FlowError, match="not at the gate that makes dac_clk"):
+        flow_run.parse_clock_gate_slacks(text)

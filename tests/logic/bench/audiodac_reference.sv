@@ -19,8 +19,8 @@ module audiodac_reference (
     localparam int FULL_SCALE = 32768;
     localparam int INTEGRATOR_MAX = 2 * FULL_SCALE - 1;
     localparam int INTEGRATOR_MIN = -2 * FULL_SCALE;
-    localparam int WAKE_CLOCKS = 128;
-    localparam int DRIVE_CLOCKS = 80;
+    localparam int WAKE_CLOCKS = 72;
+    localparam int DRIVE_CLOCKS = 40;
     localparam int RATIO = 128;
 
     typedef enum int {OFF, WAKE, RUN} sequence_t;
@@ -134,7 +134,7 @@ module audiodac_reference (
         v2 = limit(next_v2);
     endtask
 
-    // OFF, WAKE for 128 clocks, RUN, after two synchroniser stages
+    // OFF, WAKE for 72 clocks, RUN, after two synchroniser stages
     task automatic clock_sequence();
         case (state)
             OFF:

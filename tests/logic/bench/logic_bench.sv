@@ -114,7 +114,7 @@ module logic_bench;
 
     task automatic wake_to_run();
         @(negedge clk) enable = 1'b1;
-        clocks(140);
+        clocks(84);
     endtask
 
     task automatic drop_enable();
@@ -203,7 +203,7 @@ module logic_bench;
     int seed;
 
     // clocks after bias_en, on both sides of drive_en and of the release
-    int wake_drops [5] = '{20, 79, 80, 81, 127};
+    int wake_drops [5] = '{20, 39, 40, 41, 71};
 
     task automatic random_codes(input int sample_periods);
         repeat (sample_periods * SAMPLE_CLOCKS) begin

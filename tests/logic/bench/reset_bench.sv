@@ -96,7 +96,7 @@ module reset_bench;
 
         begin_phase("wake");
         #30 enable = 1'b1;
-        clocks(140);
+        clocks(84);
         end_phase();
 
         begin_phase("run");
