@@ -41,7 +41,7 @@ SINE_SETTLE = 2000
 SINE_RECORD = 7056             # 25 cycles of 20 kHz
 
 # bound of the project's charge-error row, which every mismatch seed stays within
-CHARGE_ERROR_BOUND_FC = 0.5
+CHARGE_ERROR_BOUND_FC = 0.35
 
 # seeds by name, as the ASCII of the name
 SEEDS = {"tone": int.from_bytes(b"tone", "big")}

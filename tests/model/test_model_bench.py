@@ -1,6 +1,7 @@
 import math
 import pathlib
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -30,12 +31,20 @@ def charges(error_fc=0.0):
     return measured
 
 
-@pytest.mark.parametrize("error_fc", [0.6, -0.6, 0.5, -0.5])
+def test_bound_is_the_rows():
+    # the model's figures hold only for the seeds that the charge-error row admits
+    with open(ROOT / "signoff" / "audiodac.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    row = rows["charge_error"]
+    assert (row["min"], row["max"]) == (-bench.CHARGE_ERROR_BOUND_FC, bench.CHARGE_ERROR_BOUND_FC)
+
+
+@pytest.mark.parametrize("error_fc", [0.6, -0.6, 0.35, -0.35])
 def test_error_outside_the_bound_is_kept(error_fc):
     assert bench.error_used(error_fc * 1e-15) == error_fc * 1e-15
 
 
-@pytest.mark.parametrize("error_fc, used_fc", [(-0.2, -0.5), (0.2, 0.5), (-0.01, -0.5), (0.01, 0.5)])
+@pytest.mark.parametrize("error_fc, used_fc", [(-0.2, -0.35), (0.2, 0.35), (-0.01, -0.35), (0.01, 0.35)])
 def test_bound_taken_on_the_side_of_the_corner_error(error_fc, used_fc):
     assert bench.error_used(error_fc * 1e-15) == pytest.approx(used_fc * 1e-15, rel=1e-12)
 
