@@ -511,3 +511,15 @@ narrowing the spread between corners (-0.233 to -0.016 fC against -0.163 to
 +0.055 fC as drawn), so the switch stays as drawn. As drawn, the charge error
 lies within -0.268 to +0.160 fC over 8 seeds at each of the four corners,
 inside the 0.35 fC design target.
+
+Clock gate without a check
+--------------------------
+The flow found no clock-gating check at the AND gate that makes dac_clk, and
+flow/stage.tcl dropped the check that OpenSTA inferred from the latch's clear,
+because slang folds a behavioural latch's clear into its gate. OpenSTA infers
+a gating check only where the gate's output clocks a register, and neither
+set_clock_gating_check nor a generated clock on the gate's output added one.
+The gate is now the kit's reset latch (sg13g2_dllrq_1, clear on RESET_B) and
+an sg13g2_and2_1, and the data register is clocked by dac_clk, which runs
+whenever data may change. The flow prints the gating check's setup and hold
+slack at both corners, and it has no exception left.

@@ -4,7 +4,10 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who had
 no part in it, and a second set of cases came later from reading the plan and
 the specification. A third set (DR-16 to DR-20) came from a review of the
-drawn core, the model and the CI budget against the first landing. Each case below held for the plan. The table gives the
+drawn core, the model and the CI budget against the first landing, and a
+fourth (DR-21 to DR-25) from a review of the margins beyond the rows, the
+whole macro and the CI budget against the second. Each case below held for
+the plan. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures named in the last column are printed by the
 benches under ``benches/``, the model bench under ``model/``, the flow under
@@ -94,8 +97,9 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        move the step mean by 19 to 30 mV.
      - step timing
      - No extra comb register. The step completes 256 clocks after the new
-       sample is taken, and the channel bench changes the code right after a
-       sample_load strobe.
+       sample is taken, and the channel bench changes the code at a clock
+       edge between strobes, so the next strobe takes it and the output has
+       less than the 100 us to settle.
      - ``tests/logic/cic_step_test.sv``; logic bench case ``step_latency``;
        channel bench ``step_v``
    * - DR-11
@@ -103,8 +107,8 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        unequal shifter delays could race, so that falls are taken a cycle
        early.
      - blocks step and sndr
-     - data is launched on rising clk and retimed on the falling edge of
-       dac_clk, about 88 ns from either data edge.
+     - data is launched on the rising edge of dac_clk and retimed on its
+       falling edge, about 88 ns from either data edge.
      - ``benches/blocks/dac_switch.sp``; flow/constraint.sdc holds data and
        dac_clk to leave within 0 to 5 ns of clk, and the routed logic gives
        0.72 to 1.17 ns at the slow corner and 0.31 to 0.49 ns at the fast one
@@ -121,24 +125,21 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        a slow bias is still starting, and the surplus current enters the
        clamp.
      - blocks wake_pop
-     - drive_en rises 80 clocks (14.2 us) after bias_en, beyond the 10 us
-       start-up limit plus first-stage settling. The release stays at 128
-       clocks.
+     - drive_en rises 40 clocks (7.1 us) after bias_en, twice the slowest
+       start-up of the bias as drawn (3.5 us at ss_hot) plus first-stage
+       settling, and the release follows at 72 clocks (DR-24).
      - ``tests/logic/sequencer_test.sv``; startup bench; channel bench
        ``pop_mv``
    * - DR-14
      - Edge skew is measured only at nominal corners, while mismatch between
        the two break-before-make gaps can move SNDR below 82 dB unseen.
      - blocks sndr
-     - A row of the project's own bounds the skew of the drawn switch at
-       15 ps with 8 fixed mismatch seeds at every corner. The model is to
-       take the larger of its corner's skew and that bound.
-     - rows ``skew`` and ``skew_mismatch`` (``benches/skew.sp``); model bench
-       ``skew_used_ps``. Where the crossings' skew lies within the bound, the
-       model takes the bound on the side that leaves the larger charge error
-       (Q01 + Q10 - Q00 - Q11), not the side of the corner's sign. Near zero
-       that sign is arbitrary, and at tt (-0.7 ps) it cancelled the switch's
-       own charge error and raised the SNDR.
+     - A row of the project's own bounds the drawn switch's mismatch with 8
+       fixed seeds at every corner, and the model takes that bound. As first
+       built the row bounded the crossings' skew at 15 ps. It now bounds the
+       charge error itself (DR-22).
+     - row ``charge_error`` (``benches/charge.sp``), which took the place of
+       the skew rows; model bench ``charge_error_used_fc``
    * - DR-15
      - One bias pin per op-amp fixes the tail-to-output ratio, so OA2 at
        400 uA output current would also get 160 uA of tail and too much
@@ -166,12 +167,11 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - dac_switch is drawn as its own cell with its own layout, so every deck
        that places it alone simulates its extraction, and the skew rows are
        taken there.
-     - ``layout/dac_switch.py``; rows ``skew`` (-4.3 to +3.2 ps) and
-       ``skew_mismatch`` (-8.7 to +7.7 ps over 32 seeds); the model bench's
-       switch deck (model/blocks/switch_charge.sp) simulates the extracted
-       switch for its charge per pair of bits and its make delays, and the
-       ``switch_driver`` fault changes the netlist that the layout script
-       reads, so that the redrawn switch carries it
+     - ``layout/dac_switch.py``; row ``charge_error`` on the extracted
+       switch; the model bench runs the charge bench's deck on the extracted
+       switch for its charge per pair of bits, and the ``switch_driver``
+       fault changes the netlist that the layout script reads, so that the
+       redrawn switch carries it
    * - DR-18
      - Twelve channel runs at 12.8 CPU minutes each leave no room in a
        150 CPU minute budget for the drawn core, the faults and the later
@@ -197,3 +197,67 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - The model bench runs its own .noise of the held channel.
      - model/blocks/held_filter.sp inside the model bench; a missing or
        garbled spectrum stops the bench (tests/model/test_model_bench.py)
+   * - DR-21
+     - The SNDR budget and the model leave out the filter's own distortion,
+       since the model's op-amps are linear and no run had measured the
+       transistor channel's harmonics. OA2's class-A output stage swings
+       about a fifth of its 400 uA at -3 dBFS into 10 kOhm.
+     - none as measured; the model's claim needs a whole-channel check
+     - No fourth term in the budget. A transistor tone run of the whole
+       channel, outside CI, is compared with the model's harmonics at the
+       same corner and tone, at integration settings shown converged.
+     - ``make tone``; doc/tone_run.rst
+   * - DR-22
+     - The charge error E = Q01 + Q10 - Q00 - Q11 depends on each side's path
+       resistance, and the extraction gives none, so unequal reference
+       tracks would add to E unseen. The crossings understate E, and the
+       model's 15 ps skew bound added 0.3 to 0.5 fC to it.
+     - thins the THD target
+     - A row of the project's own bounds E of the extracted switch over 8
+       seeds at every corner, on a deck that holds the board's references
+       and a track resistance on each side, at settings converged to
+       0.001 fC. The model takes E at the row's bound on the side of its
+       corner's E. The measured sensitivity is about 0.008 fC per ohm, a
+       third of the plan's figure, and a trial with the two sides' Ron made
+       equal moved every corner alike (Design failures, Switch path
+       resistances). At a 0.5 fC bound the model's THD stood at -89.5 dB at
+       ss_hot, where the seeded noise adds to the second harmonic's bins,
+       so the row bounds E at 0.35 fC, the design target, which the drawn
+       switch holds with about 0.08 fC to spare.
+     - row ``charge_error`` (``benches/charge.sp``); model bench
+       ``charge_error_used_fc``, ``thd_db`` and ``sndr_db``; row
+       ``sndr_target``
+   * - DR-23
+     - The macro's noise row needs a bench that places the whole flat
+       extraction, but the held benches place filter_core, bias and clamp
+       apart and give their nodesets on hierarchical names.
+     - blocks the macro's noise row
+     - The macro's noise bench drives only its pins, gives nodesets on the
+       flattened names of every shifter latch and of the flop, prints both
+       states and fails unless both were reached.
+     - open: the drawn macro is not built yet (signoff/pending)
+   * - DR-24
+     - A 30 us wake-up cannot come from the first counts, since a release at
+       about 23 us leaves 7 us to settle, and a channel bench that stopped
+       whenever the wake-up ran into its settled window would turn a wake-up
+       within the 50 us row into a CI failure once the window moved.
+     - targets unreachable as set; bench stricter than the row
+     - drive_en at 40 clocks and the release at 72 clocks, from the measured
+       start-up of 2.0 to 3.5 us with margin. The pop target is 10 mV at
+       three standard deviations over the seeds. The settled window starts
+       no earlier than 50 us after enable, and the bench stops with an error
+       if it starts earlier.
+     - channel bench ``t_wake_us`` and ``pop_mv`` at every corner and seed;
+       rows ``wake_time_target``, ``wake_pop_3sigma`` and ``startup_target``
+   * - DR-25
+     - CI took 140 to 144 CPU minutes against a budget of 150 before the
+       macro adds its checks, more extractions in every layout fault and
+       channel runs on a larger netlist.
+     - CI over budget
+     - The settled window is four whole idle periods, so a channel run stops
+       at 154 us, and the code step follows the window at any clock. Each
+       GDS depends only on its own script, the shared modules and the
+       netlists it reads, so a fault rebuilds only what it touches. The skew
+       rows gave way to the charge-error row.
+     - CPU time per bench and the user and wall time of ``.ci/run`` in the
+       README

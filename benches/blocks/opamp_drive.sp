@@ -8,11 +8,11 @@ vcm vcmsrc 0 {vdd/2}
 rvcm vcmsrc vcm 10
 vmid mid 0 {vdd/2}
 
-* enables with 1 ns edges, drive 14.2 us after en
+* enables with 1 ns edges, drive 7.1 us after en
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 venb en_b 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vdr drive 0 pwl(0 0 15.2u 0 15.201u {vdd})
-vdrb drive_b 0 pwl(0 {vdd} 15.2u {vdd} 15.201u 0)
+vdr drive 0 pwl(0 0 8.1u 0 8.101u {vdd})
+vdrb drive_b 0 pwl(0 {vdd} 8.1u {vdd} 8.101u 0)
 
 * oa2 as a follower held by the clamp
 xbias en en_b ib1 io1 ib2 io2 ib3 io3 avdd 0 bias
@@ -32,18 +32,18 @@ cwout v2 0 50f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 1n 17u
+tran 1n 10u
 let iclamp = -i(vprobe)*1e6
-meas tran i_before avg iclamp from=14.7u to=15.2u
-meas tran i_peak max iclamp from=15.2u to=16.2u
-meas tran i_min min iclamp from=15.2u to=16.2u
-meas tran i_after avg iclamp from=16.5u to=17u
+meas tran i_before avg iclamp from=7.6u to=8.1u
+meas tran i_peak max iclamp from=8.1u to=9.1u
+meas tran i_min min iclamp from=8.1u to=9.1u
+meas tran i_after avg iclamp from=9.4u to=9.9u
 let i_peak_ua = max(abs(i_peak),abs(i_min))
 echo "i_clamp_before_ua = $&i_before"
 echo "i_clamp_peak_ua = $&i_peak_ua"
 echo "i_clamp_settled_ua = $&i_after"
-meas tran t_settle when iclamp=-10 cross=last from=15.2u to=17u
-let t_settle_ns = (t_settle-15.2u)*1e9
+meas tran t_settle when iclamp=-10 cross=last from=8.1u to=10u
+let t_settle_ns = (t_settle-8.1u)*1e9
 echo "t_clamp_settle_ns = $&t_settle_ns"
 .endc
 .end

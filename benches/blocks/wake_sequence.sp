@@ -36,7 +36,7 @@ cclamp clamp 0 10f
 
 .control
 save v(vdl) v(enable) v(data) v(dac_clk) v(sw_en) v(bias_en) v(drive_en) v(clamp)
-tran 1n 30u
+tran 1n 20u
 let half = v(vdl)[0] / 2
 meas tran t_enable when v(enable)=$&half rise=1
 meas tran t_bias when v(bias_en)=$&half rise=1
@@ -52,8 +52,8 @@ echo "t_sw_en_us = $&t_sw_en_us"
 echo "t_drive_en_us = $&t_drive_en_us"
 echo "t_clamp_release_us = $&t_clamp_release_us"
 
-* edges in the 10 us before the clamp releases
-let window = (time ge 15u) * (time lt 25u)
+* edges in the 10 us before the clamp releases, near 15.2 us
+let window = (time ge 5u) * (time lt 15u)
 let last = length(time) - 1
 let before_last = last - 1
 let high_data = v(data) gt half

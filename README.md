@@ -35,7 +35,7 @@ Using it on the machine:
 While enable is low the switch is open on both sides, the bias and op-amps
 are off, every level-shifter input is static and the clamp holds the output
 at VCM. After enable is synchronised, bias_en and sw_en rise, OA2's output
-stage follows 80 clocks later, and the clamp releases 128 clocks (22.7 us)
+stage follows 40 clocks later, and the clamp releases 72 clocks (12.8 us)
 after wake-up starts. The bias brings the op-amps' tails up over about a
 microsecond, so that the input pairs' gate charge does not kick the vcm
 reference. The modulator runs its 1010 limit cycle from the first clock, so
@@ -111,13 +111,16 @@ four block decks through signoff's header and netlist at that corner:
 |---|---|
 | model/blocks/units.sp | one rppd unit (R1 to R6) and one cap_cmim unit (C1, C2), and the lead capacitor |
 | model/blocks/opamp_open_loop.sp | each op-amp's gain, first pole, unity-gain frequency and phase there, in the loads of OA1 and OA2 (schematic op-amp) |
-| model/blocks/switch_charge.sp | the extracted switch's charge into R1 for each pair of bits and its make delays |
+| benches/charge.sp | the extracted switch's charge into R1 for each pair of bits, its charge error and its make delays (the charge bench's own deck) |
 | model/blocks/held_filter.sp | the held channel's attenuation at 20 kHz and its output noise spectrum (extracted core) |
 
-Where the switch's skew lies within the 15 ps bound of the project's skew
-row, the model moves the rising edge's charge to that bound, on the side
-that leaves the larger charge error (Q01 + Q10 - Q00 - Q11), so its SNDR holds
-for every mismatch seed within the bound. It then runs a 1 kHz tone at
+What distorts is the switch's charge error E = Q01 + Q10 - Q00 - Q11, the
+charge that a non-return-to-zero switch adds to every transition. The
+project's row charge_error holds E of the extracted switch within 0.35 fC
+over 8 mismatch seeds at every corner. Where the corner's own E lies within
+that bound, the model moves it to the bound on the side of the corner's sign,
+sharing the change equally between the 01 and 10 charges, so its SNDR and THD
+hold for every seed that the row admits. It then runs a 1 kHz tone at
 -3 dBFS for 20 ms after 2 ms of settling and prints model.sndr_db and
 model.thd_db from model/measure.py (coherent FFT, 4-term Blackman-Harris
 window), and runs a 20 kHz sine straight into the filter model for
