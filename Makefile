@@ -18,7 +18,7 @@ KIT_MODELS  := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 # not simulate, so these builds show their messages without those lines.
 KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
 
-.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test
+.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test tone
 
 all: rtl layout extracted
 
@@ -132,6 +132,25 @@ crossings: rtl layout
 	mkdir -p build/crossings
 	benches=$$($(PYTHON) tools/crossings.py build/crossings/crossings.toml) && \
 	$(SIGNOFF) sim build/crossings/crossings.toml $$benches --samples 0 --out build/crossings/run
+
+# the channel's own harmonics at a 6.3 kHz tone at tt and ss_cold, the transistor
+# channel at each integration setting against the model, outside CI
+TONE_RUNS ?= build/tone
+TONE_SETTINGS ?= coarse fine
+tone: rtl layout extracted python-test
+	benches=$$($(PYTHON) tools/tone_config.py $(TONE_RUNS) $(TONE_SETTINGS)) && \
+	$(SIGNOFF) sim $(TONE_RUNS)/tone.toml $$benches --corner tt,ss_cold --samples 0 -j 4 --out $(TONE_RUNS)/run
+	@set -e; for c in tt ss_cold; do \
+	  $(SIGNOFF) sim signoff/audiodac.toml model --corner $$c --samples 0 --out $(TONE_RUNS)/model_$$c; \
+	  $(PYTHON) tools/tone.py model $(TONE_RUNS)/model_$$c/spec/model/$$c --work $(TONE_RUNS)/model_tone_$$c \
+	    --json $(TONE_RUNS)/model_$$c.json; \
+	  for s in $(TONE_SETTINGS); do \
+	    $(PYTHON) tools/tone.py channel $(TONE_RUNS)/run/spec/tone_$$s/$$c \
+	      --parameters $(TONE_RUNS)/model_$$c/spec/model/$$c/parameters.json --json $(TONE_RUNS)/tone_$${s}_$$c.json; \
+	  done; \
+	done
+	$(PYTHON) tools/tone.py table $(TONE_RUNS) --settings $(TONE_SETTINGS) > $(TONE_RUNS)/tone_table.rst
+	cat $(TONE_RUNS)/tone_table.rst
 
 clean:
 	rm -rf build

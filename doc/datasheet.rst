@@ -35,7 +35,7 @@ typical (Electrical characteristics). Nothing is trimmed.
 The channel has a power-down state in which the switch is open on both sides,
 the bias and op-amps are off and a clamp holds the output at VCM. It wakes
 without a click. A sequencer raises the bias, the switch and then OA2's output
-stage in turn and releases the clamp 128 clocks (22.7 us) after wake-up
+stage in turn and releases the clamp 72 clocks (12.8 us) after wake-up
 starts, while the modulator idles in its 1010 limit cycle, so the output
 leaves VCM only by the filter's own offset.
 
@@ -550,13 +550,13 @@ logic-test``, 52 checks passed in this tree).
      -
      - 2.0 to 3.5 us after bias_en
      - startup bench, CI 43923cf
-   * - drive_en rises, OA2's output stage on (80 clocks after bias_en)
-     - 82 to 83
-     - 14.5 to 14.7 us
+   * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
+     - 42 to 43
+     - 7.45 to 7.61 us
      - RTL, Icarus test
-   * - clamp falls, out released (128 clocks, 22.7 us after bias_en)
-     - 130 to 131
-     - 23.0 to 23.2 us
+   * - clamp falls, out released (72 clocks, 12.8 us after bias_en)
+     - 74 to 75
+     - 13.12 to 13.28 us
      - RTL, Icarus test
    * - out within 1 mV of its settled mid-scale value
      -
@@ -668,7 +668,7 @@ Clock
 ~~~~~
 
 clk runs at 5.6448 MHz, 128 times the sample rate. The logic launches data on
-the rising edge and the switch retimes it on the falling edge of dac_clk, so
+the rising edge of dac_clk and the switch retimes it on the falling edge, so
 the falling edge of clk sets every switching instant, and its jitter reaches
 the output directly. The benches drive clk from a pulse source through 50 Ohm
 with 1 ns edges and a 50% duty cycle. Jitter and other duty cycles were not

@@ -523,3 +523,17 @@ The gate is now the kit's reset latch (sg13g2_dllrq_1, clear on RESET_B) and
 an sg13g2_and2_1, and the data register is clocked by dac_clk, which runs
 whenever data may change. The flow prints the gating check's setup and hold
 slack at both corners, and it has no exception left.
+
+Wake-up at ff_cold
+------------------
+With drive_en at 40 clocks and the release at 72 clocks the wake-up fell from
+35.5 to 25.6 us at tt, but stayed at 45.5 us at ff_cold. Means over whole
+idle periods of the ff_cold output show the pop decaying to about +0.3 mV by
+32 us, then an undershoot to -0.6 mV at 44 us and a rise to the settled level
+between 46 and 52 us, so the level before about 47 us lies 0.6 mV below the
+one after it, and with 0.5 mV of idle ripple the last 1 mV excursion comes at
+45.5 us. Runs with the release at 100 clocks and with drive_en at 20 clocks
+gave the same 45.54 us and the same undershoot, so the step is tied to
+neither. OA3's output mirrors it, OA2's first-stage output drifts by about
+0.1 mV over the same time, and the bias, reference and virtual-ground nodes
+stay flat. The cause is open in signoff/pending (wake_time_target).

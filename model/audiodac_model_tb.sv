@@ -5,7 +5,8 @@
 //   +mode_step  mid-scale, then half scale from the first strobe after step_period
 //   +mode_sine  a sine of sine_volts at sine_hz straight into the filter, for its response
 // After record_start periods of the running switch, record_periods lines of
-// out at the end of each period and its mean over the period go to +output.
+// out at the end of each period and its mean over the period go to +output,
+// and with +bits the switch's bit of each of those periods goes there too.
 module audiodac_model_tb;
 
     import audiodac_model_pkg::*;
@@ -24,8 +25,9 @@ module audiodac_model_tb;
 
     typedef enum {TONE, STEP, SINE} mode_t;
     mode_t mode;
-    string output_name;
+    string output_name, bits_name;
     int output_file;
+    int bits_file = 0;
     longint record_start, record_periods, step_period;
     real tone_hz, tone_amplitude, sine_hz, sine_volts, period;
     longint sample_index = 0;
@@ -80,6 +82,11 @@ module audiodac_model_tb;
         output_file = $fopen(output_name, "w");
         if (output_file == 0)
             $fatal(1, "cannot write %s", output_name);
+        if ($value$plusargs("bits=%s", bits_name)) begin
+            bits_file = $fopen(bits_name, "w");
+            if (bits_file == 0)
+                $fatal(1, "cannot write %s", bits_name);
+        end
 
         #(10 * CLOCK_HALF_NS) rst_n = 1'b1;
         #(4 * CLOCK_HALF_NS) enable = 1'b1;
@@ -114,9 +121,13 @@ module audiodac_model_tb;
     always @(posedge dac_clk)
         if (sw_en && running_periods > record_start) begin
             $fwrite(output_file, "%.12e %.12e\n", out, out_mean);
+            if (bits_file != 0)
+                $fwrite(bits_file, "%0d\n", switch_model.previous_bit);
             recorded++;
             if (recorded == record_periods) begin
                 $fclose(output_file);
+                if (bits_file != 0)
+                    $fclose(bits_file);
                 $finish;
             end
         end

@@ -15,6 +15,15 @@ module channel_stimulus #(
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
     longint step_time_ns;
 
+    // tone mode, by plusargs
+    localparam real SAMPLE_HZ = 44100.0;
+    localparam real FULL_SCALE = 32768.0;
+    localparam real PI = 3.141592653589793;
+    logic tone_mode = 1'b0;
+    real tone_hz, tone_dbfs, tone_amplitude;
+    longint sample_index = 0;
+    int bits_file = 0;
+
     // vector bits map to the d_cosim pins in order, most significant first
     assign {clk, enable} = control;
     assign channel = {data, dac_clk, sw_en, bias_en, drive_en, clamp, sample_load, stepped};
@@ -29,17 +38,57 @@ module channel_stimulus #(
         #100 rst_n = 1'b1;
     end
 
-    initial
+    initial begin
         if (!$value$plusargs("step_time_ns=%d", step_time_ns))
             step_time_ns = STEP_TIME_NS;
+        if ($value$plusargs("tone_hz=%f", tone_hz)) begin
+            tone_mode = 1'b1;
+            if (!$value$plusargs("tone_dbfs=%f", tone_dbfs))
+                $fatal(1, "tone_dbfs missing");
+            tone_amplitude = FULL_SCALE * 10.0 ** (tone_dbfs / 20.0);
+            $display("stimulus: tone of %.3f Hz at %.2f dBFS", tone_hz, tone_dbfs);
+        end
+        // ngspice reads a word after an equals sign in sim_args as a parameter,
+        // so the bits file takes a fixed name under a plain flag
+        if ($test$plusargs("tone_bits")) begin
+            bits_file = $fopen("tone_bits.txt", "w");
+            if (bits_file == 0)
+                $fatal(1, "cannot write tone_bits.txt");
+        end
+    end
 
-    // code step at the first clock from the step time on
+    function automatic logic signed [15:0] quantize(input real value);
+        real rounded;
+        rounded = (value >= 0.0) ? $floor(value + 0.5) : -$floor(-value + 0.5);
+        if (rounded > 32767.0)
+            rounded = 32767.0;
+        if (rounded < -32768.0)
+            rounded = -32768.0;
+        return 16'(int'(rounded));
+    endfunction
+
+    // next tone sample at each strobe, or the code step at the first clock from the step time on
     // The new code waits for the next strobe, so the output has less of the
     // 100 us to settle than it would with a step taken at a strobe.
     always_ff @(posedge clk)
-        if (!stepped && $time >= step_time_ns) begin
+        if (tone_mode) begin
+            if (sample_load) begin
+                sample <= quantize(tone_amplitude
+                    * $sin(2.0 * PI * tone_hz * real'(sample_index + 1) / SAMPLE_HZ));
+                sample_index <= sample_index + 1;
+            end
+        end else if (!stepped && $time >= step_time_ns) begin
             sample <= 16'sd16384;
             stepped <= 1'b1;
+        end
+
+    // The switch retimes data on the falling edge of dac_clk, so each bit it takes
+    // goes to tone_bits.txt with that edge's time in ns. The file is flushed at
+    // each line because ngspice ends the run without closing it.
+    always @(negedge dac_clk)
+        if (bits_file != 0 && sw_en) begin
+            $fwrite(bits_file, "%.4f %0d\n", $realtime, data);
+            $fflush(bits_file);
         end
 
 endmodule

@@ -154,9 +154,14 @@ in tests/logic/ run in `make logic-test`.
 flow/run.py takes the logic through the kit's stock OpenROAD flow (ORFS in
 $FLOW_HOME, platform ihp-sg13g2) with CORNERS = slow fast, a 5 % derate early
 and late, and the slang front end, and prints the worst setup and hold slack
-at each corner, the detailed-route violations and the power at typical. Its
+at each corner, the slack of the clock-gating check at the gate that makes
+dac_clk, the detailed-route violations and the power at typical. The gate is
+the kit's reset latch (sg13g2_dllrq_1), open while clk is low and cleared
+with enable, and an sg13g2_and2_1, so that dac_clk falls when enable drops
+even with clk stopped high. OpenSTA infers the gating check because dac_clk
+also clocks the data register, and the flow has no timing exception. Its
 constraints hold data and dac_clk to leave within 0 to 5 ns of clk, which
-bounds their skew at the level shifters. One run takes about 4.5 CPU minutes
+bounds their skew at the level shifters. One run takes about 5 CPU minutes
 on 2 threads.
 
 ## Results
@@ -174,35 +179,53 @@ copies the two figures are for that one state (see `signoff/pending`).
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
 | In-band noise, switch held (uVrms), .noise estimate, extracted | at most 24 | 15.95 | 19.15 | 13.87 | 14.81 |
-| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5006 | 0.4981 | 0.4999 | 0.5006 |
-| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.4993 to 0.5019 | | | |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5006 | 0.4984 | 0.4999 | 0.5007 |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.4995 to 0.5017 | | | |
 | Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.16 | | | |
 | Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.7 | 81.0 | 76.1 | 80.5 |
-| Wake-up to within 1 mV (us) | at most 50 | 35.5 | 30.7 | 45.5 | 36.5 |
-| Wake-up pop (mV) | at most 20 | 3.6 | 5.0 | 4.1 | 3.1 |
-| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.0 to 8.1 | | | |
+| Wake-up to within 1 mV (us) | at most 50 | 25.6 | 20.4 | 45.5 | 25.6 |
+| Wake-up pop (mV) | at most 20 | 3.7 | 4.9 | 4.1 | 3.1 |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.1 to 8.3 | | | |
 | Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.017 / 0.017 | 0.063 / 0.061 | 0.017 / 0.017 |
 | Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.9 / 71.2 / 78.5 | 112.2 / 73.8 / 80.2 | 112.7 / 68.5 / 75.2 | 115.2 / 71.1 / 84.4 |
 | Bias start-up (us) | at most 10 | 2.6 | 3.5 | 2.0 | 3.2 |
-| Switch edge skew, extracted switch (ps), project row | within 15 | -0.4 | -4.3 | +0.7 | +3.2 |
-| Switch edge skew, 8 seeds at each corner (ps), project row | within 15 | -8.7 to +7.7 over all 32 | | | |
-| SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 83.81 | 84.29 | 84.58 | 83.87 |
-| THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -88.18 | -90.41 | -90.37 | -87.59 |
+| Switch charge error, extracted switch, model bench (fC) | | -0.037 | +0.055 | -0.054 | -0.163 |
+| Switch charge error, 8 seeds at each corner (fC), project row | within 0.35 | -0.148 to +0.042 | -0.102 to +0.160 | -0.147 to +0.026 | -0.268 to -0.094 |
+| SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 85.61 | 84.75 | 85.85 | 85.90 |
+| THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -94.41 | -92.89 | -94.52 | -94.91 |
 | Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0058 | 0.0068 | 0.0048 | 0.0071 |
 | Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4689 | 2.1711 / 2.1643 | 0.9789 / 0.9741 | 2.0737 / 2.0666 |
 | Logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
-| Setup / hold slack, slow corner (ns), flow, 5 % derate | at least 0 | 3.83 / 0.28 | | | |
-| Setup / hold slack, fast corner (ns), flow, 5 % derate | at least 0 | 4.51 / 0.12 | | | |
+| Setup / hold slack, slow corner (ns), flow, 5 % derate | at least 0 | 3.72 / 0.29 | | | |
+| Setup / hold slack, fast corner (ns), flow, 5 % derate | at least 0 | 4.46 / 0.12 | | | |
+| Clock-gating setup / hold slack at the dac_clk gate, slow corner (ns), project row | at least 0 | 88.00 / 0.34 | | | |
+| Clock-gating setup / hold slack at the dac_clk gate, fast corner (ns), project row | at least 0 | 88.33 / 0.15 | | | |
 | Detailed-route violations of the logic, flow | 0 | 0 | | | |
+
+The model's SNDR and THD take the charge error at the row's 0.35 fC bound, on
+the side of each corner's own sign. The design targets beyond the rows are
+printed by the same run as stretch rows of the project's own:
+
+| Design target | Target | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| SNDR (dB), model | at least 84 | 85.61 | 84.75 | 85.85 | 85.90 |
+| Wake-up (us) | at most 30 | 25.6 | 20.4 | 45.5, missed | 25.6 |
+| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 9.97 | | | |
+| Bias start-up (us) | at most 5 | 2.6 | 3.5 | 2.0 | 3.2 |
+
+At ff_cold the output steps by about +0.6 mV near 47 us after enable, and the
+wake-up is judged against the level after that step. The time of the step
+did not move with drive_en at 20 or 40 clocks or with the release at 72 or
+100 clocks, and its cause has not been found (see `signoff/pending`).
 
 The supply power is that of the analog pins and the kit buffers at dvdd. The
 logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
 its power is not in the figure. The flow estimates the routed logic's power
-at 172 uW at typical (tt Liberty, vectorless, the sample bits toggling once
+at 175 uW at typical (tt Liberty, vectorless, the sample bits toggling once
 in 256 clocks), which with the 3.16 mW above gives about 3.33 mW for the
 channel. The planted faults are each caught in the same run: the comb without
-its sign extension by logic_bench (179677 mismatches), the slowed switch
-driver by sndr (73.99 to 76.29 dB), the cut Miller capacitor by
+its sign extension by logic_bench (178519 mismatches), the slowed switch
+driver by sndr (74.10 to 77.22 dB), the cut Miller capacitor by
 stability_oa2 (2.98 to 14.84 deg), and the resistor unit wired into R1's leg
 by filter_core's LVS.
 
