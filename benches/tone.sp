@@ -41,12 +41,13 @@ xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp a
 set num_threads=1
 set numdgt=12
 save v(out)
-* The clamp lets go near 25 us, and the output then departs from its bit
-* stream's response by up to 1.1 mV until about 90 us, so the output is kept
-* from 140 us and the last two tone periods, 317.5 us, begin at 162.5 us.
+* Until about 90 us the output departs from its bit stream's response through
+* an ideal double pole by up to 1.1 mV, as the real-number model's does, so
+* the output is kept from 140 us and the last two tone periods, 317.5 us,
+* begin at 162.5 us.
 tran 20n 480u 140u
 wrdata tone_out.txt v(out)
-rusage cputime
+rusage time
 rusage tranpoints
 .endc
 .end

@@ -247,8 +247,8 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. Every figure with a run named CI 43923cf was printed by
-one ``.ci/run`` on a clean clone of commit 43923cf on 8 cores, the run that
+typical figure only. Every figure with a run named CI d780960 was printed by
+one ``.ci/run`` on a clean clone of commit d780960 on 8 cores, the run that
 the README's Results section reports, in which both sign-off configurations
 end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
@@ -278,42 +278,42 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - In-band output noise at tt, stretch goal (uVrms)
      -
      - 15.95
      -
      - at most 14, not met
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Output change, code step from mid-scale to half scale (V)
-     - 0.4981
+     - 0.4984
      - 0.5006
-     - 0.5006
+     - 0.5007
      - 0.495 to 0.505
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Output change under mismatch, 8 seeds at tt (V)
-     - 0.4993
+     - 0.4995
      -
-     - 0.5019
+     - 0.5017
      - 0.495 to 0.505
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
      - 3.16
      -
      - at most 3.8 at tt
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
      - 78.7
      - 81.0
      - at least 70
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -322,145 +322,159 @@ routed logic from the stock OpenROAD flow.
      - extracted
      - datasheet runs
    * - Wake-up, enable edge to within 1 mV of the settled output (us)
-     - 30.7
-     - 35.5
+     - 20.4
+     - 25.6
      - 45.5
      - at most 50
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Wake-up pop, peak (mV)
      - 3.1
-     - 3.6
-     - 5.0
+     - 3.7
+     - 4.9
      - at most 20
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
-     - 3.0
+     - 3.1
      -
-     - 8.1
+     - 8.3
      - at most 20
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Power-down current from avdd at 125 C, logic clocked (uA)
      - 0.017
      - 0.029
      - 0.063
      - at most 2
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Phase margin of OA1 in the filter loop (deg)
      - 112.2
      - 112.9
      - 115.2
      - at least 45
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
      - 68.5
      - 71.2
      - 73.8
      - at least 45
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Phase margin of OA3 in the filter loop (deg)
      - 75.2
      - 78.5
      - 84.4
      - at least 45
      - extracted
-     - CI 43923cf
+     - CI d780960
    * - Bias start-up, enable to within 10% of the reference current (us)
      - 2.0
      - 2.6
      - 3.5
      - at most 10
      - schematic
-     - CI 43923cf
-   * - Switch edge skew, rise minus fall delay (ps)
-     - -4.3
-     - -0.4
-     - +3.2
-     - within 15, project row
+     - CI d780960
+   * - Switch charge error Q01 + Q10 - Q00 - Q11 (fC)
+     - -0.163
+     - -0.037
+     - +0.055
+     - none
      - extracted switch
-     - CI 43923cf
-   * - Switch edge skew under mismatch, 8 seeds at each corner (ps)
-     - -8.7
+     - CI d780960
+   * - Switch charge error under mismatch, 8 seeds at each corner (fC)
+     - -0.268
      -
-     - +7.7
-     - within 15, project row
+     - +0.160
+     - within 0.35, project row
      - extracted switch
-     - CI 43923cf
+     - CI d780960
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
-     - 83.81
-     - 83.81
-     - 84.58
+     - 84.75
+     - 85.61
+     - 85.90
      - at least 82
      - model
-     - CI 43923cf
+     - CI d780960
    * - THD, 1 kHz at -3 dBFS (dB)
-     - -90.41
-     - -88.18
-     - -87.59
+     - -94.91
+     - -94.41
+     - -92.89
      - at most -90, stretch goal
      - model
-     - CI 43923cf
+     - CI d780960
    * - Model against transistors, attenuation at 20 kHz (dB)
      - 0.0048
      - 0.0058
      - 0.0071
      - within 0.2
      - model
-     - CI 43923cf
+     - CI d780960
    * - Logic bench, mismatches against the reference
      -
      - 0
      -
      - 0
      - RTL
-     - CI 43923cf
+     - CI d780960
    * - Logic outputs unknown after reset, Icarus
      -
      - 0
      -
      - 0
      - RTL
-     - CI 43923cf
+     - CI d780960
    * - Setup slack of the logic, slow / fast corner, 5% derate (ns)
      -
-     - 3.83 / 4.51
+     - 3.72 / 4.46
      -
      - at least 0
      - flow
-     - CI 43923cf
+     - CI d780960
    * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
-     - 0.28 / 0.12
+     - 0.29 / 0.12
      -
      - at least 0
      - flow
-     - CI 43923cf
+     - CI d780960
+   * - Clock-gating setup slack at the dac_clk gate, slow / fast corner (ns)
+     -
+     - 88.00 / 88.33
+     -
+     - at least 0, project row
+     - flow
+     - CI d780960
+   * - Clock-gating hold slack at the dac_clk gate, slow / fast corner (ns)
+     -
+     - 0.34 / 0.15
+     -
+     - at least 0, project row
+     - flow
+     - CI d780960
    * - Detailed-route violations of the logic
      -
      - 0
      -
      - 0
      - flow
-     - CI 43923cf
+     - CI d780960
    * - Logic power at 5.6448 MHz (mW)
      -
-     - 0.172
+     - 0.175
      -
      - none
      - flow estimate
-     - CI 43923cf
+     - CI d780960
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -473,12 +487,16 @@ the kit buffers at dvdd but not the logic's own power.
 
 The SNDR and THD rows are the real-number model's, on the logic's bit stream
 with the switch's charge for each pair of bits taken from the extracted
-switch. Where the switch's skew lies within the 15 ps bound of the project's
-skew row, the model moves it to that bound, so the figures hold for every
-mismatch seed within it. The long model runs at tt (``make model-long``,
-doc/model_long_run.rst) give the SNDR against level: 80.36 dB at -10 dBFS,
-83.81 dB at -3 dBFS, 83.59 dB at -1 dBFS and 51.41 dB at 0 dBFS, where the
-second-order modulator overloads. Keep the input at -1 dBFS or below.
+switch. The switch's charge error Q01 + Q10 - Q00 - Q11 sets the second
+harmonic, and where it lies within the 0.35 fC bound of the project's
+charge-error row, the model moves it to that bound on the side of the
+corner's own sign, so the figures hold for every mismatch seed within it. The
+long model runs at tt (``make model-long``, doc/model_long_run.rst) were last
+made on the model of 43923cf, which took the earlier 15 ps skew bound and gave
+83.81 dB at -3 dBFS against 85.61 dB now. They give the SNDR against level:
+80.36 dB at -10 dBFS, 83.81 dB at -3 dBFS, 83.59 dB at -1 dBFS and 51.41 dB
+at 0 dBFS, where the second-order modulator overloads. Keep the input at
+-1 dBFS or below.
 
 The in-band noise by block, from model/noise_contributions.py on a schematic
 run of the noise bench with the switch held high, as the README's Results
@@ -549,7 +567,7 @@ logic-test``, 52 checks passed in this tree).
    * - bias reference current within 10% of its final value
      -
      - 2.0 to 3.5 us after bias_en
-     - startup bench, CI 43923cf
+     - startup bench, CI d780960
    * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
      - 42 to 43
      - 7.45 to 7.61 us
@@ -560,8 +578,8 @@ logic-test``, 52 checks passed in this tree).
      - RTL, Icarus test
    * - out within 1 mV of its settled mid-scale value
      -
-     - 30.7 to 45.5 us
-     - channel bench, CI 43923cf
+     - 20.4 to 45.5 us
+     - channel bench, CI d780960
 
 The bias brings the op-amps' tails up over about a microsecond, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
@@ -603,10 +621,9 @@ run's figures.
 .. figure:: channel_tt.png
 
    out through wake-up and the step from mid-scale to half scale at tt, whole
-   channel with the extracted core and the logic as RTL, from the tt channel
-   run of the CI run of commit fe0bb95, whose circuits and benches the
-   run of 43923cf repeats with the same figures, drawn by
-   tools/plot_channel.py.
+   channel with the extracted core and the logic as RTL, from ``make
+   channel`` on a fresh clone of commit 998a7a8, whose tt figures the CI run
+   of d780960 repeats, drawn by tools/plot_channel.py.
 
 .. figure:: model_spectrum.png
 

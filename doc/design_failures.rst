@@ -537,3 +537,18 @@ gave the same 45.54 us and the same undershoot, so the step is tied to
 neither. OA3's output mirrors it, OA2's first-stage output drifts by about
 0.1 mV over the same time, and the bias, reference and virtual-ground nodes
 stay flat. The cause is open in signoff/pending (wake_time_target).
+
+Logic clock edges in the tone run
+---------------------------------
+The first tone run at ss_cold, trapezoidal at reltol 1e-4 and trtol 7, gave
+an HD2 of the channel's own of -69.8 dBc, which an even charge error of
++5.8 fC on the switch would make. At reltol 1e-5 the same run gave -99.1 dBc.
+The input bridge sees the clock cross its threshold only at an analog time
+point, and a pulse source's ramp puts none there. The logic's clock edges
+fell up to 0.28 ns (70 ps rms) from the source's, and 40 ps later on average
+on the bit stream's transitions than elsewhere. At tt, and at ss_cold with
+reltol 1e-5, they stayed within 0.5 ps. The tone bench's clock is now a
+repeated PWL with a corner 10 ps past the threshold, which puts a time point
+there. At ss_cold and reltol 1e-4 the edges then stay within 0.5 ps, and
+HD2 is -96.5 dBc. The channel bench and the other decks that clock the logic
+still use a pulse clock.

@@ -206,7 +206,9 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - No fourth term in the budget. A transistor tone run of the whole
        channel, outside CI, is compared with the model's harmonics at the
        same corner and tone, at integration settings shown converged.
-     - ``make tone``; doc/tone_run.rst
+     - ``make tone``; doc/tone_run.rst: the channel's own HD2 lies within
+       0.8 to 4.4 dB of the model's and its HD3 6 to 13 dB above, at
+       -100.5 dBc or below, made by the op-amps (open in signoff/pending)
    * - DR-22
      - The charge error E = Q01 + Q10 - Q00 - Q11 depends on each side's path
        resistance, and the extraction gives none, so unequal reference

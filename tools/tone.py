@@ -291,16 +291,21 @@ def analyse(levels_in, means, tone_hz, cycles, charges):
 # the two sources
 
 def switch_deck_charges(folder):
-    """Charges per pair of bits as the switch deck measured them, in C."""
-    log = pathlib.Path(folder) / "switch_charge.log"
+    """Charges per pair of bits as the model bench's charge deck measured them, in C.
+
+    The deck prints the charges to six digits and its charge error from the
+    unrounded charges, so the error is set from the latter.
+    """
+    log = pathlib.Path(folder) / "charge.log"
     if not log.exists():
         raise ToneError(f"{log} missing")
-    names = [f"charge_{pair}_pc" for pair in CHARGE_PAIRS]
+    names = [f"charge_{pair}_pc" for pair in CHARGE_PAIRS] + ["charge_error_fc"]
     try:
-        found = bench.figures_of(log.read_text(), names, "switch_charge")
+        found = bench.figures_of(log.read_text(), names, "charge")
     except bench.BenchError as error:
         raise ToneError(str(error)) from None
-    return {pair: found[f"charge_{pair}_pc"] * 1e-12 for pair in CHARGE_PAIRS}
+    measured = {pair: found[f"charge_{pair}_pc"] * 1e-12 for pair in CHARGE_PAIRS}
+    return bench.switch_charges(measured, found["charge_error_fc"] * 1e-15)
 
 
 def channel(arguments):

@@ -121,7 +121,7 @@ save v(out_t) v(out_l)
 tran 20n 330u 150u
 wrdata split_transistor_out.txt v(out_t)
 wrdata split_linear_out.txt v(out_l)
-rusage cputime
+rusage time
 .endc
 .end
 """

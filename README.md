@@ -130,6 +130,14 @@ garbled block result stops the bench. Where no harmonic stands three standard
 deviations clear of the noise floor, thd_db is that floor and
 thd_under_noise_floor is 1.
 
+The model's harmonics were compared with the transistor channel's in a tone
+run outside CI (doc/tone_run.rst, `make tone`). With the converged charge
+deck the channel's own second harmonic lies within 0.8 to 4.4 dB of the
+model's, and its third harmonic, which the op-amps make and the model's linear
+op-amps leave out, 6 to 13 dB above it, at -100.5 dBc or below. The channel
+bench's integration settings serve the step and wake-up rows but not a
+distortion run, which needs the tone bench's.
+
 `make model-long` runs the model bench at MODEL_CORNER (tt, the worst SNDR in
 the CI run) and then model/sweep.py from the parameters that it wrote: a level
 sweep from -80 to 0 dBFS, an 80 ms record at -3 dBFS and the code step. Its
@@ -167,7 +175,8 @@ on 2 threads.
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-43923cf on 8 cores, in which both configurations end in SIGNOFF PASS. The
+d780960 on 8 cores with an empty HOME, in which both configurations end in
+SIGNOFF PASS. The CI run of bb776a0 printed the same figures. The
 filter core and the switch are their extracted layouts; the level shifters,
 bias, clamp and logic buffers are schematics, and the logic runs as RTL in
 d_cosim. The model rows are the real-number model's, with its parameters from
@@ -281,6 +290,7 @@ channel (kind models), and signoff/filter_core.toml the drawn core and switch
 | `make model-test` | the Python tests of the measurements, the model bench, the stability cut, the finger merge and the logic and flow report readers |
 | `make model-long` | the model's long runs at MODEL_CORNER (default tt), outside CI, written to doc/model_long_run.rst and two plots |
 | `make flow` | the logic through the stock ORFS flow in build/flow, outside signoff |
+| `make tone` | the transistor channel playing 6.3 kHz at -3 dBFS at tt and ss_cold at two integration settings, and the model at the same tone, outside CI (several CPU hours), recorded in doc/tone_run.rst |
 | `make datasheet-plots` | the atten bench at the four corners and the noise bench at tt and ss_hot, drawn into doc/response.png and doc/noise_spectrum.png |
 
 The tools are ngspice 45 with its d_cosim and Icarus bridge, Icarus Verilog,
@@ -291,41 +301,44 @@ matplotlib for the plots. The IHP SG13G2 kit is read from
 
 ![out through wake-up and the step](doc/channel_tt.png)
 
-The plot is from the tt channel run of the CI run named under Results, drawn
-by tools/plot_channel.py.
+The plot is from `make channel` on a fresh clone of commit 998a7a8 with an
+empty HOME (595 s of wall time, 589 s of user time), whose tt figures the CI
+run named under Results repeats, drawn by tools/plot_channel.py.
 
 ## Run times
 
 CPU time of one run of each bench at tt, single-threaded ngspice, as printed
-by `/usr/bin/time` around `signoff sim CONFIG BENCH --corner tt --samples 0`.
-The first eight rows were timed on fe0bb95, with the other benches of this
-table running beside them on the 8 cores; the model, flow and logic rows were
-timed later as noted. Each figure of the ngspice benches except startup's and
-skew's includes about 19 s in which signoff extracts the core for that one
-run; `signoff run` extracts it once. The atten bench has since gained its
-response sweep, about 2.5 s more.
+by `/usr/bin/time` around `signoff sim signoff/audiodac.toml BENCH --corner tt
+--samples 0` on the tree of d780960, all eight started together on the 8
+cores. Each figure of a bench that places filter_core includes about 19 s in
+which signoff extracts the core for that one run; `signoff run` extracts it
+once. The flow and logic rows are from earlier runs, as noted.
 
 | Bench | CPU time |
 |---|---|
-| channel | 526 s (8.8 min) |
-| stability | 124 s |
+| channel | 464 s (7.7 min) |
+| stability | 112 s |
+| model | 94 s |
 | pd | 90 s |
-| noise (audiodac) | 54 s |
-| noise (filter_core) | 56 s |
-| atten | 28 s |
-| skew | 8.5 s |
-| startup | 4.9 s |
-| model | 83 s, on 43923cf, alone on the machine |
-| flow | 287 s, one run with 2 threads |
-| logic | 5 s |
+| noise (audiodac) | 58 s |
+| atten | 31 s |
+| charge | 22 s |
+| startup | 5 s |
+| flow | about 5 CPU minutes on 2 threads, in the runs that checked the clock gate |
+| logic | 5 s, on 43923cf |
 
-The whole CI run, `.ci/run` on a clean clone of 43923cf with an empty HOME on
-8 cores, took 1366 s (22.8 minutes) of wall time and 132.6 minutes of user
-time, which `.ci/run` prints at its end. Most of it is the twelve channel runs
-(four corners and eight mismatch seeds at tt), which signoff runs eight at a
-time. The skew rows run 36 short runs, the model bench four, the flow one,
-and the planted faults rerun the stability and sndr rows at every corner, the
-logic bench once and LVS once. On a 2-core machine the same user time is
-about 70 minutes of wall time. The CI run of afee1ac, whose benches differ
-from 43923cf's only by the noise bench's written spectrum, gave the same
-verdicts and figures in 1376 s of wall time and 133.7 minutes of user time.
+A channel run at tt took 80,865 time points (70,473 accepted, 10,260
+rejected) and 365,949 Newton iterations, 459 of its 552 s in device
+evaluation, with `rusage all` on a copy of the deck run beside other work.
+
+The whole CI run, `.ci/run` on a clean clone of d780960 with an empty HOME on
+8 cores, took 1796 s (29.9 minutes) of wall time and 159.1 minutes of user
+time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
+(see `signoff/pending`). On a 2-core machine the same user time is about
+80 minutes of wall time. Most of it is the twelve channel runs (four corners
+and eight mismatch seeds at tt), which signoff runs eight at a time. The
+charge-error row runs 32 short runs (8 seeds at each corner), the model bench
+four, the flow one, and the planted faults rerun the stability and sndr rows
+at every corner, the logic bench once and LVS once. The CI run of bb776a0,
+with a long tone run sharing the machine, printed the same figures in 3015 s
+of wall time and 185.5 minutes of user time.
