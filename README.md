@@ -138,16 +138,17 @@ op-amps leave out, 6 to 13 dB above it, at -100.5 dBc or below. The channel
 bench's integration settings serve the step and wake-up rows but not a
 distortion run, which needs the tone bench's.
 
-`make model-long` runs the model bench at MODEL_CORNER (default tt) and then model/sweep.py from the parameters that it wrote: a level
-sweep from -80 to 0 dBFS, an 80 ms record at -3 dBFS and the code step. Its
-last result is doc/model_long_run.rst, with doc/model_spectrum.png and
-doc/model_levels.png, last run on the model and circuits of 43923cf, which
-took the earlier 15 ps skew bound (83.81 dB at -3 dBFS against 85.61 dB in
-the CI run named under Results). On that model the SNDR peaks at 83.81 dB at
--3 dBFS, is 83.59 dB at -1 dBFS and falls to 51.41 dB at
-0 dBFS, where the second-order modulator overloads, so the input is best kept
-at -1 dBFS or below. Below -40 dBFS the THD column counts whatever stands
-above the noise floor in the harmonics' bins.
+`make model-long` runs the model bench at MODEL_CORNER (default tt) and then
+model/sweep.py from the parameters that it wrote: a level sweep from -80 to 0
+dBFS, an 80 ms record at -3 dBFS and the code step. Its last result is
+doc/model_long_run.rst, with doc/model_spectrum.png and doc/model_levels.png,
+last run on the model and circuits of 43923cf, which took the earlier 15 ps
+skew bound (83.81 dB at -3 dBFS against 85.61 dB in the CI run named under
+Results). On that model the SNDR peaks at 83.81 dB at -3 dBFS, is 83.59 dB at
+-1 dBFS and falls to 51.41 dB at 0 dBFS, where the second-order modulator
+overloads, so the input is best kept at -1 dBFS or below. Below -40 dBFS the
+THD column counts whatever stands above the noise floor in the harmonics'
+bins.
 
 ## Logic verification and flow
 
