@@ -52,7 +52,7 @@ build/layout/filter_core.gds: layout/dac_switch.py circuits/filter_core.sp circu
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)
 
-$(COSIM): $(RTL) benches/cosim/channel_stimulus.sv $(KIT_MODELS)
+$(COSIM): model/audiodac_model_pkg.sv $(RTL) benches/cosim/channel_stimulus.sv $(KIT_MODELS)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s channel_stimulus -o $@ $(filter %.sv,$^) $(addprefix -l ,$(KIT_MODELS)) \
 	  > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }

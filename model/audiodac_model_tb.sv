@@ -11,7 +11,6 @@ module audiodac_model_tb;
 
     import audiodac_model_pkg::*;
 
-    localparam real FULL_SCALE = 32768.0;
     localparam real CLOCK_HALF_NS = 1.0e9 / 5.6448e6 / 2.0;
 
     logic clk = 1'b0;
@@ -42,16 +41,6 @@ module audiodac_model_tb;
     always #(CLOCK_HALF_NS) clk = ~clk;
 
     always @* filter_level = (mode == SINE) ? sine_level : switch_level;
-
-    function automatic logic signed [15:0] quantize(input real value);
-        real rounded;
-        rounded = (value >= 0.0) ? $floor(value + 0.5) : -$floor(-value + 0.5);
-        if (rounded > 32767.0)
-            rounded = 32767.0;
-        if (rounded < -32768.0)
-            rounded = -32768.0;
-        return 16'(int'(rounded));
-    endfunction
 
     initial begin
         if ($test$plusargs("mode_tone"))

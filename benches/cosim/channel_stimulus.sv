@@ -15,10 +15,9 @@ module channel_stimulus #(
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
     longint step_time_ns;
 
-    // tone mode, by plusargs
+    // tone mode, by plusargs, with the model's own tone samples
+    import audiodac_model_pkg::PI, audiodac_model_pkg::FULL_SCALE, audiodac_model_pkg::quantize;
     localparam real SAMPLE_HZ = 44100.0;
-    localparam real FULL_SCALE = 32768.0;
-    localparam real PI = 3.141592653589793;
     logic tone_mode = 1'b0;
     real tone_hz, tone_dbfs, tone_amplitude;
     longint sample_index = 0;
@@ -56,16 +55,6 @@ module channel_stimulus #(
                 $fatal(1, "cannot write tone_bits.txt");
         end
     end
-
-    function automatic logic signed [15:0] quantize(input real value);
-        real rounded;
-        rounded = (value >= 0.0) ? $floor(value + 0.5) : -$floor(-value + 0.5);
-        if (rounded > 32767.0)
-            rounded = 32767.0;
-        if (rounded < -32768.0)
-            rounded = -32768.0;
-        return 16'(int'(rounded));
-    endfunction
 
     // next tone sample at each strobe, or the code step at the first clock from the step time on
     // The new code waits for the next strobe, so the output has less of the
