@@ -8,7 +8,8 @@ dac_switch charge: charge into R1 for each pair of successive bits, and the char
 .param t0=20n
 .param vcm={vdd/2}
 
-* reference tracks, pin to switch, drawn as mirror images
+* reference tracks, pin to switch, an equal estimate on each side until the
+* macro and its tracks are drawn
 .param rtrack=2
 
 * supplies, references as on the board, virtual ground at vcm
