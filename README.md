@@ -178,7 +178,7 @@ on 2 threads.
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
 d780960 on 8 cores with an empty HOME, in which both configurations end in
-SIGNOFF PASS. The CI run of bb776a0 printed the same figures. The
+SIGNOFF PASS. The CI runs of bb776a0 and 9b54135 printed the same figures. The
 filter core and the switch are their extracted layouts; the level shifters,
 bias, clamp and logic buffers are schematics, and the logic runs as RTL in
 d_cosim. The model rows are the real-number model's, with its parameters from
@@ -333,11 +333,12 @@ A channel run at tt took 80,865 time points (70,473 accepted, 10,260
 rejected) and 365,949 Newton iterations, 459 of its 552 s in device
 evaluation, with `rusage all` on a copy of the deck run beside other work.
 
-The whole CI run, `.ci/run` on a clean clone of d780960 with an empty HOME on
-8 cores, took 1796 s (29.9 minutes) of wall time and 159.1 minutes of user
-time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
-(see `signoff/pending`). On a 2-core machine the same user time is about
-80 minutes of wall time. Most of it is the twelve channel runs (four corners
+The whole CI run, `.ci/run` on a clean clone of 9b54135 with an empty HOME on
+8 cores and nothing else running, took 1591 s (26.5 minutes) of wall time and
+158.0 minutes of user time, which `.ci/run` prints at its end, against a
+budget of 150 CPU minutes (see `signoff/pending`). On a 2-core machine the
+same user time is about 80 minutes of wall time. The run of d780960 took
+1796 s and 159.1 minutes with a tone run beside it for part of the time. Most of it is the twelve channel runs (four corners
 and eight mismatch seeds at tt), which signoff runs eight at a time. The
 charge-error row runs 32 short runs (8 seeds at each corner), the model bench
 four, the flow one, and the planted faults rerun the stability and sndr rows
