@@ -46,7 +46,7 @@ build/layout/%.gds: layout/%.py layout/primitives.py tools/netlist.py
 
 # filter_core draws the switch again from its script, it does not place its GDS
 build/layout/dac_switch.gds: circuits/dac_switch.sp
-build/layout/filter_core.gds: layout/dac_switch.py circuits/filter_core.sp circuits/opamp.sp \
+build/layout/filter_core.gds: layout/dac_switch.py layout/blocks.py circuits/filter_core.sp circuits/opamp.sp \
   circuits/dac_switch.sp circuits/res_array.sp circuits/cap_array.sp
 
 # logic compiled for d_cosim inside ngspice
