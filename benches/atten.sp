@@ -25,5 +25,6 @@ let response_deg = cph(v(out)/v(xhigh.xcore.sw)) * 180/pi
 set wr_singlescale
 set wr_vecnames
 wrdata response.txt response_db response_deg
+rusage time
 .endc
 .end

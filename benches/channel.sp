@@ -2,14 +2,14 @@ channel: whole channel from power-down, wake-up, mid-scale, half-scale step
 
 .include $ROOT/circuits/audiodac.sp
 .include $ROOT/benches/board.sp
+.include $ROOT/benches/clock.sp
 
 xboard avdd dvdd vrefp vrefn vcm out board
 
 .param tclk=177.154195n
 
 * clock and enable, 50 ohm and 1 ns edges
-vclk clk_s 0 pulse(0 {vdd_logic} 0 1n 1n {tclk/2-1n} {tclk})
-rclk clk_s clk 50
+xclk clk logic_clock period={tclk}
 ven enable_s 0 pwl(0 0 2u 0 2.001u {vdd_logic})
 ren enable_s enable 50
 
@@ -87,5 +87,6 @@ echo "step_v = $&step_v"
 * waveform for the datasheet plot
 linearize v(out) v(enable)
 wrdata channel_out.txt v(out) v(enable)
+rusage time
 .endc
 .end

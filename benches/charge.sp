@@ -100,5 +100,6 @@ echo "t_rise_ps = $&t_rise_ps"
 echo "t_fall_ps = $&t_fall_ps"
 echo "skew_ps = $&skew_ps"
 echo "measured_period_ns = $&measured_period_ns"
+rusage time
 .endc
 .end

@@ -5,6 +5,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import cpu_time  # noqa: E402
+
 BENCH = ROOT / "tests" / "logic" / "bench"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
@@ -127,6 +130,7 @@ def main():
 
     for figure, count in figures.items():
         print(f"{figure} = {count}")
+    print(f"cpu_s = {cpu_time.seconds():.1f}")
 
 
 if __name__ == "__main__":

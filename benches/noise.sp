@@ -46,5 +46,6 @@ setplot noise4
 let inband_uvrms = onoise_total * 1e6
 echo "inband_uvrms = $&inband_uvrms"
 print all > noise_low.txt
+rusage time
 .endc
 .end

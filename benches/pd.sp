@@ -5,12 +5,12 @@ pd: power-down current with the logic clocked and enable low, then with dvdd abs
 
 .include $ROOT/circuits/audiodac.sp
 .include $ROOT/benches/board.sp
+.include $ROOT/benches/clock.sp
 .param tclk=177.154195n
 
 * copy with the logic powered
 xboard avdd dvdd vrefp vrefn vcm out board
-vclk clk_s 0 pulse(0 {vdd_logic} 0 1n 1n {tclk/2-1n} {tclk})
-rclk clk_s clk 50
+xclk clk logic_clock period={tclk}
 ven enable_s 0 0
 ren enable_s enable 50
 abridge_in [clk enable] [clk_d enable_d] to_digital
@@ -41,5 +41,6 @@ echo "i_avdd_ua = $&i_avdd_ua"
 meas tran clamp_v avg v(xdut0.clamp_h) from=30u to=40u
 meas tran bias_en_v avg v(xdut0.bias_h) from=30u to=40u
 meas tran sw_en_v avg v(xdut0.en_h) from=30u to=40u
+rusage time
 .endc
 .end

@@ -14,6 +14,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import cpu_time  # noqa: E402
 from netlist import NetlistError, logical_lines, read_subckts, split_element  # noqa: E402
 
 TOP = "filter_core"
@@ -25,6 +26,7 @@ PROBE = "cut_"
 SWITCH = "dac_switch"
 FLOP_NETS = ("m1", "d")
 MOS_MODEL = re.compile(r"sg13_(hv|lv)_[np]mos")
+SWEEP = "ac dec 40 100k 100meg"
 FIGURES = [f"pm_{name}_deg" for name, _ in LOOPS] + [f"ugf_{name}_mhz" for name, _ in LOOPS]
 
 
@@ -97,9 +99,25 @@ def nodesets(flop):
     levels = {"x1": "vdd/2", "x2": "vdd/2", "x3": "vdd/2", "i1": "vdd/2", "i2": "vdd/2", "i3": "vdd/2",
               "v1": "vdd/2", "out": "vdd/2+1", "xcore.v3": "vdd/2-1"}
     levels.update({"xcore." + net: "vdd" for net in flop})
-    copies = ("xv1", "xi1", "xv2", "xi2", "xv3", "xi3")
-    return "\n".join(".nodeset " + " ".join(f"v({copy}.{net})={{{level}}}" for net, level in levels.items())
-                     for copy in copies)
+    return ".nodeset " + " ".join(f"v(xp.{net})={{{level}}}" for net, level in levels.items())
+
+
+def injections():
+    """Control lines: for each loop a voltage then a current injection, each in its own sweep."""
+    lines = []
+    for k, (_, net) in enumerate(LOOPS, start=1):
+        voltage = 2 * k - 1
+        lines += [f"alter @v.xp.vz{k}[acmag] = 1",
+                  SWEEP,
+                  f"let tv = -v(xp.{net})/v(xp.i{k})",
+                  f"alter @v.xp.vz{k}[acmag] = 0",
+                  f"alter @i.xp.iz{k}[acmag] = 1",
+                  SWEEP,
+                  f"let il = -i(v.xp.vz{k})",
+                  f"let t{k} = (ac{voltage}.tv*(1 - il) - il)/(ac{voltage}.tv*il + 1 + il)",
+                  f"alter @i.xp.iz{k}[acmag] = 0"]
+    lines += [f"let t{k} = ac{2 * k}.t{k}" for k in range(1, len(LOOPS))]
+    return "\n".join(lines)
 
 
 def deck(header, netlist, flop):
@@ -111,9 +129,8 @@ def deck(header, netlist, flop):
 .include {root}/circuits/bias.sp
 .include {root}/circuits/clamp.sp
 
-* Every copy has its own supplies, references and load. Shared ones would carry
-* one copy's injection into the others.
-.subckt probed_filter va1=0 ia1=0 va2=0 ia2=0 va3=0 ia3=0
+* the running filter with a probe on each op-amp input
+.subckt probed_filter
 xboard avdd dvdd vrefp vrefn vcm out board
 vvss vss 0 0
 
@@ -127,21 +144,15 @@ xcore data data_b clk clk_b en en_b en en_b en en_b
 xclamp clamp clamp_b out vcm x1 v1 x2 out avdd vss clamp
 
 * probes, op-amp side first
-vz1 i1 x1 dc 0 ac {{va1}}
-iz1 vss x1 dc 0 ac {{ia1}}
-vz2 i2 x2 dc 0 ac {{va2}}
-iz2 vss x2 dc 0 ac {{ia2}}
-vz3 i3 x3 dc 0 ac {{va3}}
-iz3 vss x3 dc 0 ac {{ia3}}
+vz1 i1 x1 dc 0 ac 0
+iz1 vss x1 dc 0 ac 0
+vz2 i2 x2 dc 0 ac 0
+iz2 vss x2 dc 0 ac 0
+vz3 i3 x3 dc 0 ac 0
+iz3 vss x3 dc 0 ac 0
 .ends probed_filter
 
-* one copy per injection
-xv1 probed_filter va1=1
-xi1 probed_filter ia1=1
-xv2 probed_filter va2=1
-xi2 probed_filter ia2=1
-xv3 probed_filter va3=1
-xi3 probed_filter ia3=1
+xp probed_filter
 
 {nodesets(flop)}
 .control
@@ -150,21 +161,14 @@ set num_threads=1
 * 10 us, which leaves the 44 kHz filter unsettled. This one runs 100 us,
 * some 25 filter time constants.
 optran 1 1 1 100n 100u 0
-* Every crossover lies in this range, and each loop gain must start above one.
-ac dec 40 100k 100meg
 
 * Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), with Ti = (1 - il)/il written out
-* so that a probe into an ideal gate (il = 0) does not divide by zero
-let tv = -v(xv1.x1)/v(xv1.i1)
-let il = -i(v.xi1.vz1)
-let t1 = (tv*(1 - il) - il)/(tv*il + 1 + il)
-let tv = -v(xv2.x2)/v(xv2.i2)
-let il = -i(v.xi2.vz2)
-let t2 = (tv*(1 - il) - il)/(tv*il + 1 + il)
-let tv = -v(xv3.x3)/v(xv3.i3)
-let il = -i(v.xi3.vz3)
-let t3 = (tv*(1 - il) - il)/(tv*il + 1 + il)
-
+* so that a probe into an ideal gate (il = 0) does not divide by zero. Each
+* injection has a sweep of its own, so the plots ac1 to ac6 hold them in turn,
+* and the operating point is found once, where one copy of the filter per
+* injection found it six times. Every crossover lies in the sweep's range, and
+* each loop gain must start above one.
+{injections()}
 let m1 = mag(t1)
 let m2 = mag(t2)
 let m3 = mag(t3)
@@ -189,6 +193,7 @@ echo "raw ugf_oa3 = $&ugf_oa3"
 echo "raw margin_oa1 = $&margin_oa1"
 echo "raw margin_oa2 = $&margin_oa2"
 echo "raw margin_oa3 = $&margin_oa3"
+rusage time
 .endc
 .end
 """
@@ -252,6 +257,7 @@ def main():
         print(f"gates_cut_{net} = {count}")
     for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_s = {cpu_time.seconds():.1f}")
 
 
 if __name__ == "__main__":

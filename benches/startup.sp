@@ -49,5 +49,6 @@ let t_start_us = (t_last - t_enable) * 1e6
 let i_ref_ua = i_final * 1e6
 echo "i_ref_ua = $&i_ref_ua"
 echo "t_start_us = $&t_start_us"
+rusage time
 .endc
 .end

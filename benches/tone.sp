@@ -2,19 +2,14 @@ tone: whole channel playing a tone through the landed logic, output and bit stre
 
 .include $ROOT/circuits/audiodac.sp
 .include $ROOT/benches/board.sp
+.include $ROOT/benches/clock.sp
 
 xboard avdd dvdd vrefp vrefn vcm out board
 
 .param tclk=177.154195n
 
 * clock and enable, 50 ohm and 1 ns edges
-* The bridge sees the clock cross its threshold only at an analog time point.
-* A pulse edge leaves that point free, and at ss_cold the logic's edges then
-* fell up to 0.28 ns late, more often on the bit stream's transitions. A
-* corner of the ramp 10 ps past the threshold puts a time point there.
-vclk clk_s 0 pwl(0 0 {0.51n} {0.51*vdd_logic} 1n {vdd_logic} {tclk/2} {vdd_logic}
-+ {tclk/2+0.51n} {0.49*vdd_logic} {tclk/2+1n} 0 {tclk} 0) r=0
-rclk clk_s clk 50
+xclk clk logic_clock period={tclk}
 ven enable_s 0 pwl(0 0 2u 0 2.001u {vdd_logic})
 ren enable_s enable 50
 

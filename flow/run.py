@@ -9,6 +9,9 @@ from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
 ROOT = FLOW_DIR.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import cpu_time  # noqa: E402
+
 DESIGN = "audiodac_logic"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
@@ -234,6 +237,7 @@ def main():
         print(f"clock_gate_hold_{corner}_ns = {gate_slacks[(corner, 'hold')]:.3f}")
     print(f"route_violations = {violations}")
     print(f"power_typ_uw = {power:.3g}")
+    print(f"cpu_s = {cpu_time.seconds():.1f}")
 
 
 if __name__ == "__main__":

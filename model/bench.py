@@ -16,8 +16,9 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "tools")]
 
+import cpu_time  # noqa: E402
 import filter_response  # noqa: E402
 import measure  # noqa: E402
 
@@ -312,6 +313,7 @@ def main():
     for k in (1, 2):
         print(f"oa{k}_gain_db = {20 * math.log10(opamp[f'oa{k}_gain']):.1f}")
         print(f"oa{k}_ugf_mhz = {opamp[f'oa{k}_ugf_hz'] / 1e6:.3f}")
+    print(f"cpu_s = {cpu_time.seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 wake_sequence: enable to bias_en, sw_en, drive_en and clamp release, logic in d_cosim through the kit buffers
 
+.include $ROOT/benches/clock.sp
 .param tclk=177.154195n
 
 * supplies and stimulus
 vdl vdl 0 {vdd_logic}
-vclk clk_source 0 pulse(0 {vdd_logic} 0 1n 1n {tclk/2-1n} {tclk})
-rclk clk_source clk 50
+xclk clk logic_clock period={tclk}
 ven enable_source 0 pwl(0 0 2u 0 2.001u {vdd_logic})
 ren enable_source enable 50
 

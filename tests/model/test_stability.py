@@ -63,10 +63,20 @@ def test_missing_gate_fails():
 
 def test_flop_hint_follows_the_running_state():
     hints = stability.nodesets(["xsw_m1"]).splitlines()
-    assert len(hints) == 6
-    assert "v(xv3.xcore.xsw_m1)={vdd}" in hints[4]
-    assert "v(xv3.out)={vdd/2+1}" in hints[4]
-    assert "v(xv3.xcore.v3)={vdd/2-1}" in hints[4]
+    assert len(hints) == 1
+    assert "v(xp.xcore.xsw_m1)={vdd}" in hints[0]
+    assert "v(xp.out)={vdd/2+1}" in hints[0]
+    assert "v(xp.xcore.v3)={vdd/2-1}" in hints[0]
+
+
+def test_each_loop_takes_its_own_voltage_sweep():
+    lines = stability.injections().splitlines()
+    assert lines.count(stability.SWEEP) == 6
+    assert "let t2 = (ac3.tv*(1 - il) - il)/(ac3.tv*il + 1 + il)" in lines
+    assert lines.index("alter @v.xp.vz2[acmag] = 1") < lines.index("let tv = -v(xp.x2)/v(xp.i2)")
+    # each injection is switched off before the next one is switched on
+    assert lines.index("alter @i.xp.iz1[acmag] = 0") < lines.index("alter @v.xp.vz2[acmag] = 1")
+    assert lines[-2:] == ["let t1 = ac2.t1", "let t2 = ac4.t2"]
 
 
 def test_missing_core_fails():
