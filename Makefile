@@ -22,20 +22,25 @@ KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
 
 all: rtl layout extracted
 
-# drawn core and switch, from the kit's pcells
+# drawn blocks, from the kit's pcells
 KLAYOUT  ?= klayout
 LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUTS  := $(patsubst layout/%.py,build/layout/%.gds,$(filter layout/filter_core.py layout/dac_switch.py,$(wildcard layout/*.py)))
+BLOCKS   := bias clamp level_shifter level_shifter_high
+LAYOUTS  := $(patsubst %,build/layout/%.gds,filter_core dac_switch $(BLOCKS))
 
 layout: $(LAYOUTS)
 
 # Magic writes one device a finger, which slows every bench several times, so
 # the benches simulate its netlist with the fingers merged back into devices.
-extracted: build/extracted/filter_core_merged.spice
+extracted: build/extracted/filter_core_merged.spice $(patsubst %,build/extracted/%_merged.spice,$(BLOCKS))
 
 build/extracted/filter_core_merged.spice: build/layout/filter_core.gds tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/filter_core.toml filter_core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/filter_core.spice $@
+
+build/extracted/%_merged.spice: build/layout/%.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/blocks.toml $* -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Each run gets a fresh temporary folder of its own, since the kit's PCell library
 # writes its modules there under fixed names and runs that share one draw no device.
@@ -48,6 +53,8 @@ build/layout/%.gds: layout/%.py layout/primitives.py tools/netlist.py
 build/layout/dac_switch.gds: circuits/dac_switch.sp
 build/layout/filter_core.gds: layout/dac_switch.py layout/blocks.py circuits/filter_core.sp circuits/opamp.sp \
   circuits/dac_switch.sp circuits/res_array.sp circuits/cap_array.sp
+build/layout/bias.gds: circuits/bias.sp layout/blocks.py
+build/layout/clamp.gds: circuits/clamp.sp layout/blocks.py
 
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)

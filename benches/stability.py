@@ -126,8 +126,6 @@ def deck(header, netlist, flop):
 .include {header}
 .include {netlist}
 .include {root}/benches/board.sp
-.include {root}/circuits/bias.sp
-.include {root}/circuits/clamp.sp
 
 * the running filter with a probe on each op-amp input
 .subckt probed_filter

@@ -22,10 +22,4 @@ xmp1 x1 gp v1 avdd sg13_hv_pmos w=1u l=0.45u
 xmn2 x2 gn v2 vss  sg13_hv_nmos w=1u l=0.45u
 xmp2 x2 gp v2 avdd sg13_hv_pmos w=1u l=0.45u
 
-* estimated wire loads
-cw_gn1 gn1 vss 10f
-cw_gp1 gp1 vss 10f
-cw_gn gn vss 10f
-cw_gp gp vss 10f
-
 .ends clamp

@@ -103,8 +103,8 @@ def mos(art, inst, name=None, w=None, ng=None, dummy_net=None):
     return mos_block(art, name or inst["name"], inst["model"], w, netlist.number(p["l"]), ng, d, g, s, bulk)
 
 
-def rppd_block(art, name, w, l, bot, top, top_pin=True):
-    pc = art.pcell("rppd", {"w": fmt(w), "l": fmt(l), "b": "0"})
+def rppd_block(art, name, w, l, bot, top, top_pin=True, bends=0):
+    pc = art.pcell("rppd", {"w": fmt(w), "l": fmt(l), "b": str(bends)})
     bb = pc.bbox()
     width = max(bb.width() / 1000.0 + 0.8, 3.0)
     xoff = (width - bb.width() / 1000.0) / 2 - bb.left / 1000.0
