@@ -44,10 +44,11 @@ build/extracted/%_merged.spice: build/layout/%.gds tools/merge_fingers.py
 
 # Each run gets a fresh temporary folder of its own, since the kit's PCell library
 # writes its modules there under fixed names and runs that share one draw no device.
+klayout_run = rm -rf build/tmp/klayout-$(1) && mkdir -p build/layout build/tmp/klayout-$(1) && \
+  TMPDIR=$(CURDIR)/build/tmp/klayout-$(1) $(LAYOUT_ENV) $(KLAYOUT) -zz -r $(2)
+
 build/layout/%.gds: layout/%.py layout/primitives.py tools/netlist.py
-	rm -rf build/tmp/klayout-$*
-	mkdir -p $(dir $@) build/tmp/klayout-$*
-	TMPDIR=$(CURDIR)/build/tmp/klayout-$* $(LAYOUT_ENV) $(KLAYOUT) -zz -r $<
+	$(call klayout_run,$*,$<)
 
 # filter_core draws the switch again from its script, it does not place its GDS
 build/layout/dac_switch.gds: circuits/dac_switch.sp
@@ -55,6 +56,12 @@ build/layout/filter_core.gds: layout/dac_switch.py layout/blocks.py circuits/fil
   circuits/dac_switch.sp circuits/res_array.sp circuits/cap_array.sp
 build/layout/bias.gds: circuits/bias.sp layout/blocks.py
 build/layout/clamp.gds: circuits/clamp.sp layout/blocks.py
+build/layout/level_shifter.gds: circuits/level_shifter.sp layout/blocks.py
+
+# both shifters from one script, each in a run of its own
+build/layout/level_shifter_high.gds: layout/level_shifter.py layout/blocks.py layout/primitives.py tools/netlist.py \
+  circuits/level_shifter_high.sp
+	$(call klayout_run,level_shifter_high,$< -rd cell=level_shifter_high)
 
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)

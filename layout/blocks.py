@@ -31,12 +31,23 @@ def spread_stubs(b):
         assert p.get("layer") == "Metal3" or p["x0"] + 0.2 <= p["xs"] <= p["x1"] - 0.2, (b.cell.name, p)
 
 
+def unique_boxes(cell, layer):
+    # the thin pmos pcell draws each of its Metal1 and GatPoly shapes twice
+    found = {}
+    for s_ in cell.shapes(layer).each():
+        b_ = s_.bbox()
+        found[(b_.left, b_.bottom, b_.right, b_.top)] = b_
+    return sorted(found.values(), key=lambda b_: b_.left)
+
+
 def mos_block(art, name, model, w, l, ng, d, g, s, bulk):
     pmos = "pmos" in model
-    pc = art.pcell("pmosHV" if pmos else "nmosHV", {"w": fmt(w), "l": fmt(l), "ng": str(ng)})
+    thin = model.startswith("sg13_lv")
+    kind = ("pmos" if pmos else "nmos") + ("" if thin else "HV")
+    pc = art.pcell(kind, {"w": fmt(w), "l": fmt(l), "ng": str(ng)})
     bb = pc.bbox()
-    m1 = sorted([s_.bbox() for s_ in pc.shapes(art.layer("Metal1")).each()], key=lambda b_: b_.left)
-    poly = sorted([s_.bbox() for s_ in pc.shapes(art.layer("GatPoly")).each()], key=lambda b_: b_.left)
+    m1 = unique_boxes(pc, art.layer("Metal1"))
+    poly = unique_boxes(pc, art.layer("GatPoly"))
     act = max([s_.bbox() for s_ in pc.shapes(art.layer("Activ")).each()], key=lambda b_: b_.area())
     assert len(m1) == ng + 1 and len(poly) == ng, (name, len(m1), len(poly))
     wf = act.height() / 1000.0
@@ -80,15 +91,21 @@ def mos_block(art, name, model, w, l, ng, d, g, s, bulk):
     # gate fingers joined by a poly bar above the fingers
     px0, px1 = X(poly[0].left), X(poly[-1].right)
     art.box(c, "GatPoly", px0, Y(poly[0].top) - 0.05, px1, ytop + 0.78)
+    if px1 - px0 < 0.3:
+        # a single short gate widens into a head that holds its contact
+        xc = art.snap((px0 + px1) / 2)
+        px0, px1 = xc - 0.15, xc + 0.15
+        art.box(c, "GatPoly", px0, ytop + 0.26, px1, ytop + 0.78)
     art.via_array(c, "Cont", 0.16, 0.40, px0 + 0.07, ytop + 0.33, px1 - 0.07, ytop + 0.63)
     art.box(c, "Metal1", min(px0, 0.3), ytop + 0.26, max(px1, width - 0.3), ytop + 0.70)
     art.via_array(c, "Via1", 0.19, 0.48, 0.4, ytop + 0.30, width - 0.4, ytop + 0.66)
     art.box(c, "Metal2", 0.3, ytop + 0.26, width - 0.3, ytop + 0.70)
     b.pin(g, 0.3, width - 0.3, ytop + 0.26, ytop + 0.70)
-    # well and thick oxide over the whole block
+    # well and thick oxide over the whole block, no oxide over a thin device
     if pmos:
         art.box(c, "NWell", 0, -0.7, width, height)
-    art.box(c, "ThickGateOx", 0, -0.7, width, height)
+    if not thin:
+        art.box(c, "ThickGateOx", 0, -0.7, width, height)
     spread_stubs(b)
     return b
 
@@ -130,8 +147,10 @@ def rppd_block(art, name, w, l, bot, top, top_pin=True, bends=0):
     return b
 
 
-def cmim_block(art, name, w, l, top, bot):
-    # top plate (first node) on TopMetal1, bottom plate on Metal5, both brought down to Metal2 pins
+def cmim_block(art, name, w, l, top, bot, tab=3.0):
+    # top plate (first node) on TopMetal1, bottom plate on Metal5, both brought down to Metal2 pins.
+    # Under a capacitor less than 6.2 um wide, tabs of 3 um would meet on Metal5. It takes
+    # narrower ones, no narrower than TopMetal1's 1.64 um.
     pc = art.pcell("cmim", {"w": fmt(w), "l": fmt(l)})
     bb = pc.bbox()
     wd = bb.width() / 1000.0
@@ -143,15 +162,21 @@ def cmim_block(art, name, w, l, top, bot):
     art.place(c, pc, xoff, yoff)
     x0 = 0.5
     # bottom plate tab at the left
-    art.box(c, "Metal5", x0, 1.0, x0 + 3.0, 6.2)
-    art.stack(c, x0, 1.0, x0 + 3.0, 1.9, "Metal3", "Metal5")
-    b.pins.append({"net": bot, "xs": x0 + 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
-    # top plate tab at the right, down through TopVia1 to a Metal5 island
+    art.box(c, "Metal5", x0, 1.0, x0 + tab, 6.2)
+    art.stack(c, x0, 1.0, x0 + tab, 1.9, "Metal3", "Metal5")
+    b.pins.append({"net": bot, "xs": x0 + tab / 2, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    # top plate tab at the right, down through TopVia1 to a Metal5 island. A tab that
+    # overlaps the plate by less than TopMetal1's minimum width runs up the whole plate,
+    # since a short joint would leave a neck narrower than that width.
     xr = x0 + wd
-    art.box(c, "TopMetal1", xr - 3.0, 1.0, xr, yoff + 1.0)
-    art.stack(c, xr - 3.0, 1.0, xr, 3.0, "Metal5", "TopMetal1")
-    art.stack(c, xr - 3.0, 1.0, xr, 1.9, "Metal3", "Metal5")
-    b.pins.append({"net": top, "xs": xr - 1.5, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
+    plate = pc.bbox_per_layer(art.layer("TopMetal1"))
+    y_tab = yoff + 1.0
+    if plate.right / 1000.0 + xoff - (xr - tab) < 1.64:
+        y_tab = plate.top / 1000.0 + yoff
+    art.box(c, "TopMetal1", xr - tab, 1.0, xr, y_tab)
+    art.stack(c, xr - tab, 1.0, xr, 3.0, "Metal5", "TopMetal1")
+    art.stack(c, xr - tab, 1.0, xr, 1.9, "Metal3", "Metal5")
+    b.pins.append({"net": top, "xs": xr - tab / 2, "y0": 1.45, "y1": 1.45, "layer": "Metal3", "side": "below"})
     spread_stubs(b)
     return b
 
