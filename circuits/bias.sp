@@ -9,7 +9,14 @@ xmna  nb nb vss vss sg13_hv_nmos w=10u l=4u ng=2                 $ reference dio
 xmnb  pg nb nr vss sg13_hv_nmos w=10u l=4u ng=2 m=4
 xr    nr vss vss rppd w=2u l=100u                                $ sets 10u at tt
 
-* outputs, mirrors of the diode through the soft start
+* replica diode for the soft start
+* The soft-start capacitor charges from a copy of the loop's branch. Drawn from nb, its charging
+* current was as large as the reference, sagged nb towards the zero-current state and let the
+* start-up kick the loop again and again for about a microsecond.
+xmpc  nc pg avdd avdd sg13_hv_pmos w=20u l=4u ng=2               $ copy of xmpa
+xmnc  nc nc vss vss sg13_hv_nmos w=10u l=4u ng=2                 $ copy of xmna, so nc and nbo settle at nb
+
+* outputs, mirrors of the replica diode through the soft start
 xo1   ib1 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
 xo2   io1 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
 xo3   ib2 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
@@ -18,10 +25,10 @@ xo5   ib3 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
 xo6   io3 nbo vss vss sg13_hv_nmos w=10u l=4u ng=2
 
 * soft start
-* The outputs mirror nb through an RC of about 0.5 us. Without it the start-up kick steps every
+* The outputs mirror nc through an RC of about 0.5 us. Without it the start-up kick steps every
 * op-amp tail in nanoseconds, and the input pairs' gate capacitance throws that step into vcm and
 * the clamped output.
-xrss  nb nbo vss rppd w=2u l=480u                               $ about 62k
+xrss  nc nbo vss rppd w=2u l=480u                               $ about 62k
 xcss  nbo vss cap_cmim w=72u l=72u                              $ about 7.8 pF, under the 8 pF cap_cmim limit
 xpdo  nbo en_b vss vss sg13_hv_nmos w=1u l=0.45u
 

@@ -98,11 +98,12 @@ def draw_bias():
     # supply rails under the passives
     for net in device_blocks.POWER:
         rt.extra.append((row_passive, net, 0.0))
-    # pmos mirror a b b a with dummies, its power-down and the start-up beside it. The start-up
-    # nmos sit next to the pull-up, so that st keeps to one short track: the weak pull-up charges
-    # it, and its wiring delays the kick.
-    mpa, mpb = split("xmpa", 2), split("xmpb", 2)
-    pmos_row = [dummy("xmpa", "l", "avdd"), mpa[0], mpb[0], mpb[1], mpa[1], dummy("xmpa", "r", "avdd")]
+    # pmos mirror a c b b c a with dummies, the replica c inside, its power-down and the start-up
+    # beside it. The start-up nmos sit next to the pull-up, so that st keeps to one short track:
+    # the weak pull-up charges it, and its wiring delays the kick.
+    mpa, mpb, mpc = split("xmpa", 2), split("xmpb", 2), split("xmpc", 2)
+    pmos_row = [dummy("xmpa", "l", "avdd"), mpa[0], mpc[0], mpb[0], mpb[1], mpc[1], mpa[1],
+                dummy("xmpa", "r", "avdd")]
     pmos_row += units("xpdp") + units("xsu1") + units("xsu2") + units("xsu3")
     row_p = rt.row(pmos_row + units("xpds") + units("xsdn") + units("xskk"))
     # nmos 1:4 in common centroid b b a b b inside a guard ring, dummies at the ends
@@ -111,9 +112,14 @@ def draw_bias():
                                                                              dummy("xmna", "r", "vss")]
     pad = RING + 1.5
     row_n = rt.row(matched, x0=pad, pad_below=pad, pad_above=pad)
-    # output mirrors in a row over the diode, dummies at the ends; drains leave on Metal4
+    # output mirrors in a row over the diode, dummies at the ends; drains leave on Metal4. Their
+    # replica diode sits beside the 4x output, not inside it, since the Metal2 joining the 4x
+    # output's parts would cross it.
     outs = {n: units(n) for n in OUTPUTS}
-    out_row = [dummy("xo1", "l", "vss")] + [b for n in OUTPUTS for b in outs[n]] + [dummy("xo6", "r", "vss")]
+    mirror = [b for n in OUTPUTS for b in outs[n]]
+    middle = mirror.index(outs["xo4"][0])
+    out_row = ([dummy("xo1", "l", "vss")] + mirror[:middle] + units("xmnc") + mirror[middle:]
+               + [dummy("xo6", "r", "vss")])
     drains = {}
     for n in OUTPUTS:
         for b in outs[n]:
