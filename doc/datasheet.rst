@@ -687,8 +687,10 @@ Clock
 clk runs at 5.6448 MHz, 128 times the sample rate. The logic launches data on
 the rising edge of dac_clk and the switch retimes it on the falling edge, so
 the falling edge of clk sets every switching instant, and its jitter reaches
-the output directly. The benches drive clk from a pulse source through 50 Ohm
-with 1 ns edges and a 50% duty cycle. Jitter and other duty cycles were not
+the output directly. The benches drive clk through 50 Ohm with 1 ns edges and a
+50% duty cycle, from a repeated PWL source whose every edge has a corner just
+past the logic's input threshold, so that the simulated logic sees each edge
+at its true time. Jitter and other duty cycles were not
 simulated. If clk stops while the channel is awake, enable low still powers
 the channel down (Icarus test clock_stop_test).
 

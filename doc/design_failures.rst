@@ -552,3 +552,135 @@ repeated PWL with a corner 10 ps past the threshold, which puts a time point
 there. At ss_cold and reltol 1e-4 the edges then stay within 0.5 ps, and
 HD2 is -96.5 dBc. The channel bench and the other decks that clock the logic
 still use a pulse clock.
+
+Logic clock edges in the channel bench
+--------------------------------------
+The channel bench clocked the logic from a pulse source, so its clock edges
+reached the logic late by amounts that differed from bit to bit, as in the
+tone run. Every deck that clocks the logic (channel, pd, tone and the
+wake-sequence block bench) now takes its clock from one definition,
+benches/clock.sp, a repeated PWL with a corner 10 ps past the bridge's
+threshold on each edge. The channel bench was run at the four corners with
+both clocks on the same circuits (commits 0537c27 and abb7c28, blocks other
+than the core and switch still schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled level (V), pulse / pinned
+     - Step (V)
+     - Wake-up (us)
+     - Pop (mV)
+   * - tt
+     - 1.65015 / 1.64862
+     - 0.50060 / 0.50198
+     - 25.56 / 26.98
+     - 3.65 / 5.16
+   * - ss_hot
+     - 1.50323 / 1.50289
+     - 0.49840 / 0.49961
+     - 20.43 / 19.72
+     - 4.91 / 4.55
+   * - ff_cold
+     - 1.80194 / 1.80047
+     - 0.49991 / 0.50058
+     - 45.54 / 26.24
+     - 4.07 / 4.78
+   * - ss_cold
+     - 1.49949 / no figure
+     - 0.50067 / no figure
+     - 25.56 / no figure
+     - 3.08 / no figure
+
+The settled level fell by 1.5 mV at tt and ff_cold, the step moved by up to
+1.4 mV, and the wake-up at ff_cold fell from 45.5 to 26.2 us, so the false
+undershoot that set it was the bench's (see Wake-up at ff_cold). The power
+moved by under 0.1 %. The pinned clock cost 1.6 % more CPU time over the
+first 40 us at tt (148.9 against 146.5 s, 23,139 against 20,738 time points).
+
+Channel run stopped by the time step
+------------------------------------
+With the pinned clock the channel run at ss_cold on commit abb7c28 stopped
+at 22.95 us with "Timestep too small" at node vcm, about 4 ns after a
+falling clock edge, where the switch makes. On the drawn blocks it passed at
+ss_cold but stopped at ss_hot at 122.4 us, at node vrefp. A corner 20 ps past
+the threshold, or a truncation tolerance of 7 in place of 14, each carried
+the ss_cold run past that point, so the failure is the Newton iteration
+giving up at a switch edge, where ngspice then cuts the step until it is too
+small.
+
+Bias start-up kicked again
+--------------------------
+The bias's block bench, which times OA1's tail current, gave 5.13 us at
+ss_hot on the extraction (schematic 5.03 us) against the 5 us target. The
+start-up kicked the loop 5 to 10 times over about a microsecond, and nb fell
+to 0.42 to 0.56 V after its first rise. The soft-start RC (62 kOhm, 7.8 pF)
+charged straight from the loop's diode node nb and drew about as much
+current as the 10 uA reference, so the loop fell back towards its
+zero-current state and the weak pull-up kicked it again. A replica branch
+(xmpc a copy of xmpa into xmnc, a diode-connected copy of xmna) now feeds the
+RC from a node of its own. The start-up kicks once, the block bench gives
+2.30 to 3.48 us on the extraction, the six output currents are unchanged to
+every printed digit, and the bias draws about 10 uA more.
+
+Start-up node wiring in the bias
+--------------------------------
+The first drawing of the bias put the start-up devices xsdn, xskk and xpds
+in the matched NMOS row, so st crossed the cell on two tracks and a trunk,
+about 41 fF, and the start-up at ss_hot took 0.13 us longer. They now stand
+next to the pull-up chain, which leaves st about 11 fF.
+
+Bent resistors simulate short
+-----------------------------
+LVS counts each bend of an rppd as 2 w + ps, about 4.18 um of length, while
+the kit's model counts it as about 2.36 um, so a bent rppd that passes LVS
+simulates about 1.8 um short for every bend. With xr bent once the bias's
+output currents came out 3 % high. xr is drawn as two straight halves joined
+in Metal1, which simulate within 0.4 % of the schematic. xrss keeps its
+seven bends and simulates 2.7 % short, which only shortens the soft start.
+
+Clamp filter gates coupled to their gate line
+---------------------------------------------
+In the first drawing of the clamp the x and v columns of the two filter
+gates rose over the NMOS half, next to the gn stub. Magic gave 0.52 fF from
+gn to x1 against 0.32 fF from gp, and the charge into x1 at release was
+-1.48 fC against -0.84 fC on the schematic. The columns now rise in the middle
+of the gap between the NMOS and PMOS, with the gate stubs at the outer ends:
+0.315 fF from each gate line and -0.79 fC. The charge into out is -330 fC on
+the extraction against -200 fC on the schematic, because Magic writes the
+out-to-vcm switch as 40 separate devices of one finger, which the kit's
+model treats differently from one device of 40 fingers. The merged
+extraction that the channel simulates has one device again.
+
+First drawing of the level shifters
+-----------------------------------
+The 3 um power-up capacitor's 3 um plate tabs met on Metal5 and shorted a to
+avdd, and the thin-oxide PMOS PCell draws each of its Metal1 and poly shapes
+twice, which broke the device block's finger count. The capacitor block
+takes narrower tabs, the device block drops repeated shapes, and a single
+short gate gets a poly head for its contact. In that first layout every
+block's drain and gate stubs ran 0.4 um apart and the a and b tracks were
+neighbours, which put 5.7 fF between a and b and 2.4 fF between a and out,
+and level_shifter_high's fall delay at ss_hot was 5.33 ns against 5 ns. Drain
+and gate now leave at the two ends of each block with the rails between, and
+avdd runs between the a and b tracks: 2.8 fF and 0.8 fF, 4.68 ns. The
+planted fault shifter_stubs puts the default stub order back.
+
+Stability bench found its operating point six times
+---------------------------------------------------
+The stability bench placed one copy of the running filter for each of its
+six injections and found the operating point of all six copies through a
+100 us transient, 134 CPU seconds at tt. It now places one copy and switches
+the injections in turn by alter, each in an AC sweep of its own, so the
+operating point is found once: 23 s at tt, with every margin within 0.001 degrees
+and every crossover within 0.01 % of the old figures.
+
+Switch extraction with merged fingers
+-------------------------------------
+Merging the fingers of the switch's extraction, as for the core, cut the
+charge deck from 18.5 to 13.2 s, but moved the charge error at tt from
+-0.037 to +0.157 fC and the crossing skew from -1.1 to -7 ps, so the charge
+error depends on how the fingers are modelled at the scale that the row
+bounds. The switch is simulated from Magic's own extraction, one device a
+finger, and every other block from its merged one.

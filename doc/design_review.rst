@@ -6,8 +6,9 @@ no part in it, and a second set of cases came later from reading the plan and
 the specification. A third set (DR-16 to DR-20) came from a review of the
 drawn core, the model and the CI budget against the first landing, and a
 fourth (DR-21 to DR-25) from a review of the margins beyond the rows, the
-whole macro and the CI budget against the second. Each case below held for
-the plan. The table gives the
+whole macro and the CI budget against the second. DR-25a came from the
+review of the margins work, which ran the channel bench with the clock that
+the tone bench uses. Each case below held for the plan. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures named in the last column are printed by the
 benches under ``benches/``, the model bench under ``model/``, the flow under
@@ -263,3 +264,55 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        rows gave way to the charge-error row.
      - CPU time per bench and the user and wall time of ``.ci/run`` in the
        README
+   * - DR-25a
+     - The logic's input bridge sees the clock cross its threshold only at an
+       analog time point, and a pulse clock puts none there, so the logic's
+       edges fell late by up to 0.28 ns, by different amounts on different
+       bits. At ff_cold the channel bench read a false undershoot of 0.55 mV
+       from 34 to 46 us after enable, a wake-up of 45.5 us and a settled
+       level 1.4 mV high.
+     - every figure of a deck that clocks the logic; wake-up target
+     - Every deck that clocks the logic takes its clock from one definition,
+       a repeated PWL with a corner just past the threshold on each edge.
+     - channel bench at the four corners with both clocks (doc/design_failures.rst,
+       Logic clock edges in the channel bench); ``t_wake_us`` at ff_cold in the
+       CI run named in the README
+
+Limits of the drawn blocks' rows
+--------------------------------
+The bias, the clamp and the two level shifters each have one row of the
+project's own in signoff/blocks.toml, judged on the block's merged
+extraction alone at the four corners. Each limit follows from the channel's
+budgets as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Row
+     - Limit
+     - Derivation
+   * - bias_startup
+     - 7 us
+     - OA2's output stage starts 40 clocks (7.09 us) after bias_en, and the
+       op-amps' tails must by then lie within 10 % of their final current,
+       or the surplus enters the clamp (DR-13). The bench times OA1's tail
+       current from the enable edge at the bias. The 5 us design target is
+       the stretch row bias_startup_target on the same figure.
+   * - clamp_ron
+     - 20 Ohm
+     - From drive_en to the release OA2's output stage works against the
+       clamp and can source its 400 uA of quiescent current into out. Held
+       within 8 mV of vcm at that current, the clamp's share of the pop
+       leaves the 20 mV pop row about 12 mV for the offset
+       (-4 Vos1 + 2 Vos2 + 2 Vos3, about 3.3 mV sigma, so 10 mV at three
+       sigma), and 8 mV over 0.4 mA is 20 Ohm.
+   * - shifter_rise, shifter_fall, shifter_high_rise, shifter_high_fall
+     - 5 ns
+     - data is launched on the rising edge of clk and retimed by the
+       switch's flop on the falling edge of dac_clk half a period (88.6 ns)
+       later, and the logic holds both within 0 to 5 ns of clk (DR-11). At
+       5 ns a shifter leaves data settled at the flop more than 75 ns before
+       the falling edge, so the timing alone would allow a much slower
+       shifter. The limit is the plan's sizing target for the shifter at
+       the slow corners with dvdd at 1.08 V, which keeps that margin wide.

@@ -51,11 +51,11 @@ pole that R5 || R6 makes with OA3's input capacitance.
 
 | Block | File | Function |
 |---|---|---|
-| level_shifter, level_shifter_high | circuits/level_shifter*.sp | 1.2 V to 3.3 V, zero static current, safe state with dvdd absent (clamp high, the others low) |
+| level_shifter, level_shifter_high | circuits/level_shifter*.sp, layout/level_shifter.py | 1.2 V to 3.3 V, zero static current, safe state with dvdd absent (clamp high, the others low) |
 | dac_switch | circuits/dac_switch.sp, layout/dac_switch.py | flip-flop retiming data on the falling edge of dac_clk; the switch opens on that edge and closes one gap (1.1 to 2.5 ns) later on the side data selects, PMOS to vrefp and NMOS to vrefn; drawn as a cell of its own |
 | opamp | circuits/opamp.sp | two-stage Miller, 3200u/2u PMOS input pair on an 80 uA tail, 240u/15u NMOS mirror, Cc of 25 pF in four cap_cmim units, separate tail (ibias) and output-stage (iout) bias, output stage enabled by drive |
-| bias | circuits/bias.sp | beta multiplier on rppd with start-up and power-down; its output mirrors follow the reference through about 62 kOhm and 7.8 pF, so the op-amps' tails rise in about a microsecond |
-| clamp | circuits/clamp.sp | transmission gates out to vcm, x1 to v1 and x2 to out |
+| bias | circuits/bias.sp, layout/bias.py | beta multiplier on rppd with start-up and power-down; its output mirrors follow a replica of the reference branch through about 62 kOhm and 7.8 pF, so the op-amps' tails rise in about a microsecond |
+| clamp | circuits/clamp.sp, layout/clamp.py | transmission gates out to vcm, x1 to v1 and x2 to out |
 | res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units; 50 cap_cmim units and OA3's 1.9 pF lead capacitor across R6 |
 | filter_core | circuits/filter_core.sp, layout/filter_core.py | switch, three op-amps and the arrays; the drawn core, whose one output port out is OA2's output |
 | audiodac | circuits/audiodac.sp | channel top with the logic buffers, shifters, bias, core and clamp |
@@ -73,8 +73,31 @@ nested about the centre so that every leg shares the array's centroid. C1 and
 C2 alternate by column in one unit array with dummy columns and a dummy row.
 The switch, drawn by layout/dac_switch.py as a cell of its own, sits beside
 R1's first unit at the core's left edge, and OA2 (out) at the far right. The
-core is 795 um by 681 um (0.54 mm2). `make layout` writes both GDS files under
-build/layout, and neither is committed.
+core is 795 um by 681 um (0.54 mm2).
+
+The blocks around the core are drawn in the same style, each by a short
+script that reads its sizes from its netlist and places the kit's PCells in
+rows over Metal2 channels (layout/blocks.py holds the device blocks and the
+channels that every script shares). The bias has its PMOS mirror and
+replica as a c b b c a with dummies, and its 1:4 NMOS pair as b b a b b with
+dummies in a guard ring, and takes its six output lines to one edge on
+Metal4. The clamp's out-to-vcm gate is two rows of 40 fingers under eight
+Metal3 columns that alternate out and vcm, and its two filter gates are one
+drawn cell placed twice. Each level shifter has its pull-downs and
+cross-coupled pull-ups side by side in one orientation, a and b on tracks of
+equal length with avdd between them, and the 1.2 V input inverter in an
+n-well of its own outside the thick oxide, with its input and dvdd on the
+bottom edge and its outputs on the top.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| filter_core, with dac_switch | 795 x 681 | 541,000 |
+| bias | 139.2 x 156.1 | 21,735 |
+| clamp | 81.4 x 47.7 | 3,880 |
+| level_shifter, level_shifter_high | 24.6 x 39.5 | 973 each |
+
+`make layout` writes every GDS file under build/layout, and none is
+committed.
 
 ![filter core layout](doc/filter_core_layout.png)
 
@@ -89,7 +112,12 @@ one instance (`make extracted`, tools/merge_fingers.py), which keeps every
 capacitor and cuts the noise bench from 8.3 to 0.5 CPU minutes. signoff
 matches the merged netlist against the schematic and compares its capacitance
 with Magic's before the benches use it. DRC and LVS of filter_core and
-dac_switch run in signoff/filter_core.toml.
+dac_switch run in signoff/filter_core.toml, and those of the bias, the clamp
+and the two shifters in signoff/blocks.toml, where each block's row is judged
+on its own merged extraction. Every deck that places a drawn block simulates
+its extraction, merged for every block but the switch, whose charge error
+moved when its fingers were merged (doc/design_failures.rst, Switch
+extraction with merged fingers).
 
 ## Model
 
