@@ -25,12 +25,13 @@ abridge_out [data_d dac_clk_d sw_en_d bias_en_d drive_en_d clamp_d sample_load_d
 
 xdut avdd dvdd 0 vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp audiodac
 
-* XSPICE bridges would otherwise cut trtol to 1 and triple the run time, and a
-* trtol of 14 takes about a fifth less time than the default 7. Trapezoidal
-* integration takes about a third fewer points than gear. rshunt ties the nodes
-* that power-down leaves floating, without which the operating point fails at
-* ss_cold.
-.options xtrtol=14 reltol=1e-3 method=trap rshunt=1e12
+* XSPICE bridges would otherwise cut trtol to 1 and triple the run time. A trtol
+* of 14 took a third fewer points, but with the pinned clock 4 of 20 runs then
+* stopped at a switch edge with the time step too small, so the deck keeps the
+* usual 7. Trapezoidal integration takes about a third fewer points than gear.
+* rshunt ties the nodes that power-down leaves floating, without which the
+* operating point fails at ss_cold.
+.options xtrtol=7 reltol=1e-3 method=trap rshunt=1e12
 
 .control
 set num_threads=1

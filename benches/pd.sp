@@ -31,7 +31,9 @@ xdut0 avdd0 dvdd0 0 vrefp0 vrefn0 vcm0 out0 0 0 0 0 0 0 audiodac
 .control
 set num_threads=1
 save i(v.xboard.vavdd) i(vavdd0) v(xdut0.clamp_h) v(xdut0.bias_h) v(xdut0.en_h)
-tran 10n 40u 0 10n
+* The logic holds every output still with enable low, so nothing between the
+* clock edges asks for steps under 100 ns.
+tran 100n 40u
 meas tran i_run avg i(v.xboard.vavdd) from=30u to=40u
 meas tran i_off avg i(vavdd0) from=30u to=40u
 let i_avdd_ua = -i_run * 1e6

@@ -588,16 +588,17 @@ than the core and switch still schematics):
      - 45.54 / 26.24
      - 4.07 / 4.78
    * - ss_cold
-     - 1.49949 / no figure
-     - 0.50067 / no figure
-     - 25.56 / no figure
-     - 3.08 / no figure
+     - 1.49949 / none
+     - 0.50067 / none
+     - 25.56 / none
+     - 3.08 / none
 
 The settled level fell by 1.5 mV at tt and ff_cold, the step moved by up to
 1.4 mV, and the wake-up at ff_cold fell from 45.5 to 26.2 us, so the false
 undershoot that set it was the bench's (see Wake-up at ff_cold). The power
-moved by under 0.1 %. The pinned clock cost 1.6 % more CPU time over the
-first 40 us at tt (148.9 against 146.5 s, 23,139 against 20,738 time points).
+moved by under 0.1 %. The pinned run at ss_cold stopped early (next entry).
+The pinned clock cost 1.6 % more CPU time over the first 40 us at tt (148.9
+against 146.5 s, 23,139 against 20,738 time points).
 
 Channel run stopped by the time step
 ------------------------------------
@@ -606,9 +607,18 @@ at 22.95 us with "Timestep too small" at node vcm, about 4 ns after a
 falling clock edge, where the switch makes. On the drawn blocks it passed at
 ss_cold but stopped at ss_hot at 122.4 us, at node vrefp. A corner 20 ps past
 the threshold, or a truncation tolerance of 7 in place of 14, each carried
-the ss_cold run past that point, so the failure is the Newton iteration
-giving up at a switch edge, where ngspice then cuts the step until it is too
-small.
+the ss_cold run past that point. The Newton iteration fails there at every
+step down to ngspice's least, as after trapezoidal ringing on the 10 Ohm,
+10 pF reference pins (see Corner crossings). A further try with the corner
+20 ps past the threshold stopped at ss_cold at 127.9 us, one with slight
+damping of the trapezoidal rule (xmu 0.45) stopped in a mismatch run at tt
+at 84.2 us, and more Newton iterations a point (itl4 50) stopped at the same
+22.95 us. With the usual truncation tolerance of 7 all eight runs of a test
+on the drawn blocks (four corners, four seeds at tt) passed, so the channel
+deck now keeps 7. It takes about 40 % more time points (127,000 against
+90,000 at tt), and it moves the figures at tt by up to 0.8 mV in the step
+and 0.6 mV in the pop (0.50054 against 0.49972 V, 4.85 against 5.49 mV), so
+the tolerance of 14 was also costing accuracy.
 
 Bias start-up kicked again
 --------------------------

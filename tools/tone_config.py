@@ -19,8 +19,9 @@ OPTIONS_LINE = ".options method=trap reltol=1e-4 xtrtol=7 rshunt=1e12"
 CORNERS = ("tt", "ss_cold")
 
 # Trapezoidal integration at the ngspice default trtol of 7, which XSPICE
-# would otherwise cut to 1. The channel bench's own setting is kept as a
-# reference for the false charge it puts on each transition.
+# would otherwise cut to 1. The channel bench's setting before its clock was
+# pinned (a trtol of 14) is kept as a reference for the false charge it puts on
+# each transition.
 SETTINGS = {
     "coarse": "method=trap reltol=1e-4 xtrtol=7 rshunt=1e12",
     "fine": "method=trap reltol=1e-5 xtrtol=7 rshunt=1e12",
