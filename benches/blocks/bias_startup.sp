@@ -71,5 +71,6 @@ echo "bias_supply_ua = $&bias_supply_ua"
 echo "opamps_supply_ua = $&opamps_supply_ua"
 echo "pd_bias_na = $&pd_bias_na"
 echo "pd_opamps_na = $&pd_opamps_na"
+rusage time
 .endc
 .end

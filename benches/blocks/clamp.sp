@@ -92,5 +92,6 @@ let ron_1v8_ohm = (m_v5 - 1.8)/1m
 echo "ron_out_ohm = $&ron_out_ohm"
 echo "ron_1v5_ohm = $&ron_1v5_ohm"
 echo "ron_1v8_ohm = $&ron_1v8_ohm"
+rusage time
 .endc
 .end

@@ -73,5 +73,6 @@ if m_h1 < safe_out_high_v
 end
 echo "safe_out_v = $&safe_out_v"
 echo "safe_out_high_v = $&safe_out_high_v"
+rusage time
 .endc
 .end
