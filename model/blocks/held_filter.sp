@@ -4,6 +4,11 @@ model held filter: attenuation at 20 kHz and output noise of the held channel
 
 xhigh out held_channel data_level=1
 .nodeset v(xhigh.xcore.xsw_m1)={vdd} v(xhigh.xcore.xsw_d)={vdd}
+* The bias's running state is a hint as well. Without it the search found no
+* operating point at ss_cold on the extracted bias with the planted switch
+* fault, and every node went to NaN.
+.nodeset v(xhigh.xbias.nb)=0.9 v(xhigh.xbias.nc)=0.9 v(xhigh.xbias.nbo)=0.9 v(xhigh.xbias.pg)={vdd-1.2}
++ v(xhigh.xbias.st)=0
 
 * reference input for the noise analysis only, not connected to the channel
 vnoise_in nin 0 dc 0 ac 1
