@@ -40,8 +40,11 @@ starts, while the modulator idles in its 1010 limit cycle, so the output
 leaves VCM only by the filter's own offset.
 
 The filter core (the switch, the three op-amps, the resistor array and the
-capacitor array) is drawn from the kit's PCells, and the channel's figures
-below are simulated on its extracted layout where the Netlist column says so.
+capacitor array), the bias, the clamp and the two level shifters are each
+drawn from the kit's PCells, and the channel's figures below are simulated on
+their extracted layouts where the Netlist column says so. The blocks are not
+yet assembled into the macro's top cell, so the wiring between them is an
+estimate.
 
 Pins
 ----
@@ -252,10 +255,10 @@ one ``.ci/run`` on a clean clone of commit d780960 on 8 cores, the run that
 the README's Results section reports, in which both sign-off configurations
 end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
-the Netlist column, extracted means the filter core and switch from their
-extracted layout with the level shifters, bias, clamp and logic buffers as
-schematics and the logic as RTL in d_cosim, and schematic means that the row's
-bench uses schematics alone. Model means the real-number model with its
+the Netlist column, extracted means every analog block from its own extracted
+layout, with the kit's logic buffers as schematics, the wiring between the
+blocks as the estimated loads in circuits/audiodac.sp (the blocks are not
+assembled yet) and the logic as RTL in d_cosim, and schematic means that the row's bench uses schematics alone. Model means the real-number model with its
 parameters from block runs at the same corner (the switch and the held filter
 extracted, the op-amp a schematic), RTL the logic in Icarus, and flow the
 routed logic from the stock OpenROAD flow.

@@ -618,7 +618,22 @@ on the drawn blocks (four corners, four seeds at tt) passed, so the channel
 deck now keeps 7. It takes about 40 % more time points (127,000 against
 90,000 at tt), and it moves the figures at tt by up to 0.8 mV in the step
 and 0.6 mV in the pop (0.50054 against 0.49972 V, 4.85 against 5.49 mV), so
-the tolerance of 14 was also costing accuracy.
+the tolerance of 14 was also costing accuracy. The saved waveforms of the
+stopped run show why: after each make edge the references and sw rang from
+step to step with about 0.7 of the previous swing, as the trapezoidal rule
+does on a node whose time constant (the switch's 20 to 60 Ohm into sw) is far
+under the step. Damping the rule harder (xmu 0.35) at a tolerance of 14
+carried 8 runs through, but their step and pop stood up to 2.1 and 1.8 mV
+from the runs at 7 (0.49828 against 0.50043 V at ss_hot), so it was not
+used. A run at tt with gear integration at a tolerance of 14 had not
+finished after 14 minutes, longer than the trapezoidal rule at 7 took beside
+it (804 s), and was stopped. The channel's figures are not converged in the
+truncation tolerance either. At tt a run at 3.5 gave a step of 0.50114 V, a
+pop of 3.84 mV and a wake-up of 25.6 us, against 0.50054 V, 4.85 mV and
+24.5 us at 7 and 0.49972 V, 5.49 mV and 23.4 us at 14, so each halving moves
+the step by about 0.7 mV and the pop by about 1 mV. Every row holds with a
+wide margin at each of the three settings, and the open item is listed in
+signoff/pending (channel_convergence).
 
 Bias start-up kicked again
 --------------------------
@@ -694,3 +709,16 @@ charge deck from 18.5 to 13.2 s, but moved the charge error at tt from
 error depends on how the fingers are modelled at the scale that the row
 bounds. The switch is simulated from Magic's own extraction, one device a
 finger, and every other block from its merged one.
+
+Held filter operating point in the switch fault's copy
+------------------------------------------------------
+The first CI run with every block extracted failed the planted switch_driver
+fault: in the fault's copy the model bench's held filter found no operating
+point at ss_cold (gmin and source stepping and the transient fallback all
+failed, with every node at NaN), so the sndr row gave no figure there and the
+fault counted as not caught. The same deck with the bias's schematic
+converged. The held filter now gives the bias's running state (nb, nc, nbo,
+pg and st) as a nodeset beside the flop's. On the CI run's decks the four
+corners then gave the same out_v, attenuation and noise to every printed
+digit, and the fault's copy gave an SNDR of 74.18 to 77.24 dB at the four
+corners, under the 82 dB row.

@@ -7,9 +7,11 @@ second-order modulator turns them into a 5.6448 MHz bit stream. The stream
 drives a CMOS switch that connects R1 to VREFP or VREFN, and a Tow-Thomas
 active-RC biquad with a real double pole at 44.1 kHz, built on 3.3 V sg13_hv
 devices, removes the shaped quantization noise. The channel wakes from
-power-down without a click. Its main figure is in-band output noise. The
-filter core and the switch are drawn in KLayout from the kit's PCells, and the
-transistor rows are judged on their extraction. The integrator's reference is
+power-down without a click. Its main figure is in-band output noise. Every
+analog block (the filter core with its switch, the bias, the clamp and the
+two level shifters) is drawn in KLayout from the kit's PCells, and the
+transistor rows are judged on their extraction. The blocks are not yet
+assembled into the macro's top cell. The integrator's reference is
 the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 Two commands cover most use, from a fresh clone with the tools listed under
@@ -17,7 +19,7 @@ Using it on the machine:
 
 | Command | What it does |
 |---|---|
-| `make channel` | draws and extracts the core, then simulates the whole channel at tt and writes doc/channel_tt.png |
+| `make channel` | draws and extracts the analog blocks, then simulates the whole channel at tt and writes doc/channel_tt.png |
 | `make test` | builds everything, runs the Icarus and Python tests, then `signoff run` on each configuration; CI runs this through `.ci/run` |
 
 ```
@@ -284,16 +286,16 @@ in doc/corner_crossings.rst. Design failures met so far are in
 doc/design_failures.rst, and the design review's cases in
 doc/design_review.rst.
 
-Block benches under `benches/blocks/` were run with the kit's corner models
-outside sign-off. Their figures that no row judges are these (schematic with
-the extracted switch where named, all four corners):
+The bias, clamp and level-shifter block benches are the benches of
+signoff/blocks.toml, and their rows are in the Results table. The other block
+benches under `benches/blocks/` were run with the kit's corner models outside
+sign-off. Their figures that no row judges are these (schematic with the
+extracted switch where named, all four corners):
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | dac_switch break-before-make gap, rise/fall (ns), extracted switch | 1.77/1.50 | 2.50/2.08 | 1.35/1.15 | 2.06/1.74 |
 | dac_switch Ron, P/N (Ohm), extracted switch | 33.7/23.8 | 48.9/37.6 | 25.2/17.6 | 37.7/21.6 |
-| level shifter delay, rise/fall (ns) | 1.31/1.70 | 2.55/2.82 | 0.81/1.17 | 2.39/2.33 |
-| clamp out-to-vcm Ron (Ohm) | 8.2 | 15.9 | 5.1 | 10.6 |
 | op-amp input noise at 1 kHz (nV/rtHz), design 12 at 125 C | 11.3 | 14.6 | 9.3 | 10.4 |
 | op-amp DC gain (dB) | 88.8 to 94.2 over the corners | | | |
 
@@ -305,14 +307,19 @@ is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failure is on the list in `signoff/pending`. `signoff/audiodac.limits.toml`
 and `signoff/filter_core.limits.toml` are unchanged copies of the
 specification's locked corners and rows. signoff/audiodac.toml judges the
-channel (kind models), and signoff/filter_core.toml the drawn core and switch
-(kind analog: DRC, LVS, extraction and the extracted core's noise row).
+channel (kind models), signoff/filter_core.toml the drawn core and switch
+(kind analog: DRC, LVS, extraction and the extracted core's noise row), and
+signoff/blocks.toml the drawn bias, clamp and level shifters (kind analog:
+DRC, LVS, extraction and one row of the project's own on each block, with
+its planted layout fault). The blocks share one configuration because they
+share the corners and the clamp's bench drives the clamp through the drawn
+level_shifter_high.
 
 | Command | What it does |
 |---|---|
 | `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests and the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
-| `make layout` | draws build/layout/filter_core.gds and build/layout/dac_switch.gds |
-| `make extracted` | extracts the drawn core with Magic through `signoff extract` and merges its fingers into build/extracted/filter_core_merged.spice |
+| `make layout` | draws every block's GDS under build/layout |
+| `make extracted` | extracts the drawn core and blocks with Magic through `signoff extract` and merges their fingers into build/extracted/CELL_merged.spice |
 | `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors, the core extracted) and writes `doc/channel_tt.png` |
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
