@@ -29,7 +29,7 @@ Features
 The output is single-ended about VCM. The filter has unity DC gain from the
 switch average to the output, so a code of n gives out = VCM + n/32768 x
 (vrefp - VCM), and full scale is VCM +- 1.0 V with the specified references.
-The main figure is in-band output noise, 15.95 uVrms from 20 Hz to 20 kHz at
+The main figure is in-band output noise, 15.94 uVrms from 20 Hz to 20 kHz at
 typical (Electrical characteristics). Nothing is trimmed.
 
 The channel has a power-down state in which the switch is open on both sides,
@@ -250,10 +250,10 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. Every figure with a run named CI d780960 was printed by
-one ``.ci/run`` on a clean clone of commit d780960 on 8 cores, the run that
-the README's Results section reports, in which both sign-off configurations
-end in SIGNOFF PASS. The response at 20 kHz
+typical figure only. Every figure with a run named CI a44f7f0 was printed by
+one ``.ci/run`` on a clean clone of commit a44f7f0 on 8 cores, the run that
+the README's Results section reports, in which all three sign-off
+configurations end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
 the Netlist column, extracted means every analog block from its own extracted
 layout, with the kit's logic buffers as schematics, the wiring between the
@@ -277,46 +277,46 @@ routed logic from the stock OpenROAD flow.
    * - In-band output noise, 20 Hz to 20 kHz, switch held, .noise estimate
        (uVrms)
      - 13.87
-     - 15.95
+     - 15.94
      - 19.15
      - at most 24
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - In-band output noise at tt, stretch goal (uVrms)
      -
-     - 15.95
+     - 15.94
      -
      - at most 14, not met
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Output change, code step from mid-scale to half scale (V)
-     - 0.4984
-     - 0.5006
-     - 0.5007
+     - 0.5004
+     - 0.5005
+     - 0.5013
      - 0.495 to 0.505
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Output change under mismatch, 8 seeds at tt (V)
-     - 0.4995
+     - 0.5000
      -
      - 0.5017
      - 0.495 to 0.505
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
-     - 3.16
+     - 3.18
      -
      - at most 3.8 at tt
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
-     - 78.7
+     - 78.8
      - 81.0
      - at least 70
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -325,159 +325,187 @@ routed logic from the stock OpenROAD flow.
      - extracted
      - datasheet runs
    * - Wake-up, enable edge to within 1 mV of the settled output (us)
-     - 20.4
-     - 25.6
-     - 45.5
+     - 13.3
+     - 24.5
+     - 26.6
      - at most 50
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Wake-up pop, peak (mV)
-     - 3.1
-     - 3.7
+     - 3.9
+     - 4.9
      - 4.9
      - at most 20
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
-     - 3.1
+     - 3.8
      -
-     - 8.3
+     - 6.7
      - at most 20
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Power-down current from avdd at 125 C, logic clocked (uA)
-     - 0.017
+     - 0.018
      - 0.029
-     - 0.063
+     - 0.062
      - at most 2
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Phase margin of OA1 in the filter loop (deg)
-     - 112.2
-     - 112.9
-     - 115.2
+     - 112.1
+     - 112.8
+     - 115.1
      - at least 45
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
-     - 68.5
-     - 71.2
+     - 68.4
+     - 71.1
      - 73.8
      - at least 45
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Phase margin of OA3 in the filter loop (deg)
-     - 75.2
-     - 78.5
-     - 84.4
+     - 75.1
+     - 78.4
+     - 84.3
      - at least 45
      - extracted
-     - CI d780960
+     - CI a44f7f0
    * - Bias start-up, enable to within 10% of the reference current (us)
-     - 2.0
-     - 2.6
-     - 3.5
+     - 0.16
+     - 0.21
+     - 0.24
      - at most 10
-     - schematic
-     - CI d780960
+     - extracted
+     - CI a44f7f0
+   * - Bias start-up, enable to within 10% of OA1's tail current (us)
+     - 2.30
+     - 2.79
+     - 3.48
+     - at most 7, project row
+     - extracted bias
+     - CI a44f7f0
+   * - Clamp on-resistance, out to vcm at mid-supply (Ohm)
+     - 5.1
+     - 8.2
+     - 15.9
+     - at most 20, project row
+     - extracted clamp
+     - CI a44f7f0
+   * - level_shifter delay into 200 fF, rise / fall (ns)
+     - 0.91 / 1.45
+     - 1.52 / 2.13
+     - 3.08 / 3.61
+     - at most 5, project rows
+     - extracted shifter
+     - CI a44f7f0
+   * - level_shifter_high delay into 200 fF, rise / fall (ns)
+     - 0.77 / 1.63
+     - 1.19 / 2.50
+     - 2.08 / 4.68
+     - at most 5, project rows
+     - extracted shifter
+     - CI a44f7f0
    * - Switch charge error Q01 + Q10 - Q00 - Q11 (fC)
      - -0.163
-     - -0.037
-     - +0.055
+     - -0.036
+     - +0.064
      - none
      - extracted switch
-     - CI d780960
+     - CI a44f7f0
    * - Switch charge error under mismatch, 8 seeds at each corner (fC)
-     - -0.268
+     - -0.270
      -
-     - +0.160
+     - +0.155
      - within 0.35, project row
      - extracted switch
-     - CI d780960
+     - CI a44f7f0
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
      - 84.75
      - 85.61
      - 85.90
      - at least 82
      - model
-     - CI d780960
+     - CI a44f7f0
    * - THD, 1 kHz at -3 dBFS (dB)
      - -94.91
      - -94.41
      - -92.89
      - at most -90, stretch goal
      - model
-     - CI d780960
+     - CI a44f7f0
    * - Model against transistors, attenuation at 20 kHz (dB)
-     - 0.0048
-     - 0.0058
-     - 0.0071
+     - 0.0049
+     - 0.0060
+     - 0.0073
      - within 0.2
      - model
-     - CI d780960
+     - CI a44f7f0
    * - Logic bench, mismatches against the reference
      -
      - 0
      -
      - 0
      - RTL
-     - CI d780960
+     - CI a44f7f0
    * - Logic outputs unknown after reset, Icarus
      -
      - 0
      -
      - 0
      - RTL
-     - CI d780960
+     - CI a44f7f0
    * - Setup slack of the logic, slow / fast corner, 5% derate (ns)
      -
      - 3.72 / 4.46
      -
      - at least 0
      - flow
-     - CI d780960
+     - CI a44f7f0
    * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
      - 0.29 / 0.12
      -
      - at least 0
      - flow
-     - CI d780960
+     - CI a44f7f0
    * - Clock-gating setup slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 88.00 / 88.33
      -
      - at least 0, project row
      - flow
-     - CI d780960
+     - CI a44f7f0
    * - Clock-gating hold slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 0.34 / 0.15
      -
      - at least 0, project row
      - flow
-     - CI d780960
+     - CI a44f7f0
    * - Detailed-route violations of the logic
      -
      - 0
      -
      - 0
      - flow
-     - CI d780960
+     - CI a44f7f0
    * - Logic power at 5.6448 MHz (mW)
      -
      - 0.175
      -
      - none
      - flow estimate
-     - CI d780960
+     - CI a44f7f0
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -569,8 +597,12 @@ logic-test``, 52 checks passed in this tree).
      - RTL, Icarus test
    * - bias reference current within 10% of its final value
      -
-     - 2.0 to 3.5 us after bias_en
-     - startup bench, CI d780960
+     - 0.16 to 0.24 us after bias_en
+     - startup bench, CI a44f7f0
+   * - op-amp tail currents within 10% of their final value
+     -
+     - 2.3 to 3.5 us after bias_en
+     - bias block bench, CI a44f7f0
    * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
      - 42 to 43
      - 7.45 to 7.61 us
@@ -581,10 +613,10 @@ logic-test``, 52 checks passed in this tree).
      - RTL, Icarus test
    * - out within 1 mV of its settled mid-scale value
      -
-     - 20.4 to 45.5 us
-     - channel bench, CI d780960
+     - 13.3 to 26.6 us
+     - channel bench, CI a44f7f0
 
-The bias brings the op-amps' tails up over about a microsecond, so that the
+The bias brings the op-amps' tails up over one to two microseconds, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
 both inputs held at VCM before its output stage is turned on, so little
 current flows into the clamp when drive_en rises.
@@ -592,9 +624,9 @@ current flows into the clamp when drive_en rises.
 enable low clears the sequencer to power-down at once, with or without a
 running clock. sw_en, bias_en and drive_en fall, clamp rises, and data and
 dac_clk are held low. In RTL this is checked 1 ns after the edge (Icarus tests
-sequencer_test and clock_stop_test), and the level shifters add 0.8 to 2.8 ns
-(block bench, all four corners, as the README reports). Only leakage then
-flows from avdd, 0.017 to 0.063 uA at 125 C (table above). The power-down bench
+sequencer_test and clock_stop_test), and the level shifters add 0.8 to 4.7 ns
+(extracted, all four corners, table above). Only leakage then flows from
+avdd, 0.017 to 0.062 uA at 125 C (table above). The power-down bench
 holds enable low from the start, so the transition from a running channel to
 power-down and the output's path back to VCM were not simulated.
 

@@ -38,8 +38,8 @@ While enable is low the switch is open on both sides, the bias and op-amps
 are off, every level-shifter input is static and the clamp holds the output
 at VCM. After enable is synchronised, bias_en and sw_en rise, OA2's output
 stage follows 40 clocks later, and the clamp releases 72 clocks (12.8 us)
-after wake-up starts. The bias brings the op-amps' tails up over about a
-microsecond, so that the input pairs' gate charge does not kick the vcm
+after wake-up starts. The bias brings the op-amps' tails up over one to two
+microseconds, so that the input pairs' gate charge does not kick the vcm
 reference. The modulator runs its 1010 limit cycle from the first clock, so
 the output leaves VCM only by the filter's own offset.
 
@@ -56,7 +56,7 @@ pole that R5 || R6 makes with OA3's input capacitance.
 | level_shifter, level_shifter_high | circuits/level_shifter*.sp, layout/level_shifter.py | 1.2 V to 3.3 V, zero static current, safe state with dvdd absent (clamp high, the others low) |
 | dac_switch | circuits/dac_switch.sp, layout/dac_switch.py | flip-flop retiming data on the falling edge of dac_clk; the switch opens on that edge and closes one gap (1.1 to 2.5 ns) later on the side data selects, PMOS to vrefp and NMOS to vrefn; drawn as a cell of its own |
 | opamp | circuits/opamp.sp | two-stage Miller, 3200u/2u PMOS input pair on an 80 uA tail, 240u/15u NMOS mirror, Cc of 25 pF in four cap_cmim units, separate tail (ibias) and output-stage (iout) bias, output stage enabled by drive |
-| bias | circuits/bias.sp, layout/bias.py | beta multiplier on rppd with start-up and power-down; its output mirrors follow a replica of the reference branch through about 62 kOhm and 7.8 pF, so the op-amps' tails rise in about a microsecond |
+| bias | circuits/bias.sp, layout/bias.py | beta multiplier on rppd with start-up and power-down; its output mirrors follow a replica of the reference branch through about 62 kOhm and 7.8 pF, so the op-amps' tails rise over one to two microseconds |
 | clamp | circuits/clamp.sp, layout/clamp.py | transmission gates out to vcm, x1 to v1 and x2 to out |
 | res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units; 50 cap_cmim units and OA3's 1.9 pF lead capacitor across R6 |
 | filter_core | circuits/filter_core.sp, layout/filter_core.py | switch, three op-amps and the arrays; the drawn core, whose one output port out is OA2's output |
@@ -207,35 +207,44 @@ on 2 threads.
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-d780960 on 8 cores with an empty HOME, in which both configurations end in
-SIGNOFF PASS. The CI runs of bb776a0 and 9b54135 printed the same figures. The
-filter core and the switch are their extracted layouts; the level shifters,
-bias, clamp and logic buffers are schematics, and the logic runs as RTL in
-d_cosim. The model rows are the real-number model's, with its parameters from
-block runs at the same corner (see Model). The noise figure is an estimate from .noise with the switch held high
-and then low, because ngspice has no periodic noise analysis, and where the
-operating point search leaves the retiming flop in one state in both held
-copies the two figures are for that one state (see `signoff/pending`).
+a44f7f0 on 8 cores with an empty HOME, in which all three configurations end
+in SIGNOFF PASS. Every analog block is its own extracted layout with its
+fingers merged (the switch inside the merged core), the kit's logic buffers
+are schematics, the wiring between the blocks is the estimated loads of
+circuits/audiodac.sp, and the logic runs as RTL in d_cosim with its clock
+edges pinned (benches/clock.sp). The model rows are the real-number model's,
+with its parameters from block runs at the same corner (see Model). The
+noise figure is an estimate from .noise with the switch held high and then
+low, because ngspice has no periodic noise analysis, and where the operating
+point search leaves the retiming flop in one state in both held copies the
+two figures are for that one state (see `signoff/pending`). The channel
+bench's figures move by about 0.7 mV in the step and 1 mV in the pop for each
+halving of its truncation tolerance (see `signoff/pending`,
+channel_convergence).
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| In-band noise, switch held (uVrms), .noise estimate, extracted | at most 24 | 15.95 | 19.15 | 13.87 | 14.81 |
-| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5006 | 0.4984 | 0.4999 | 0.5007 |
-| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.4995 to 0.5017 | | | |
-| Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.16 | | | |
-| Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.7 | 81.0 | 76.1 | 80.5 |
-| Wake-up to within 1 mV (us) | at most 50 | 25.6 | 20.4 | 45.5 | 25.6 |
-| Wake-up pop (mV) | at most 20 | 3.7 | 4.9 | 4.1 | 3.1 |
-| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.1 to 8.3 | | | |
-| Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.017 / 0.017 | 0.063 / 0.061 | 0.017 / 0.017 |
-| Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.9 / 71.2 / 78.5 | 112.2 / 73.8 / 80.2 | 112.7 / 68.5 / 75.2 | 115.2 / 71.1 / 84.4 |
-| Bias start-up (us) | at most 10 | 2.6 | 3.5 | 2.0 | 3.2 |
-| Switch charge error, extracted switch, model bench (fC) | | -0.037 | +0.055 | -0.054 | -0.163 |
-| Switch charge error, 8 seeds at each corner (fC), project row | within 0.35 | -0.148 to +0.042 | -0.102 to +0.160 | -0.147 to +0.026 | -0.268 to -0.094 |
+| In-band noise, switch held (uVrms), .noise estimate, extracted | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5005 | 0.5004 | 0.5013 | 0.5005 |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5000 to 0.5017 | | | |
+| Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.18 | | | |
+| Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.8 | 81.0 | 76.1 | 80.5 |
+| Wake-up to within 1 mV (us) | at most 50 | 24.5 | 13.3 | 26.6 | 21.0 |
+| Wake-up pop (mV) | at most 20 | 4.9 | 3.9 | 4.9 | 4.3 |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.8 to 6.7 | | | |
+| Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.018 / 0.017 | 0.062 / 0.061 | 0.018 / 0.017 |
+| Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.8 / 71.1 / 78.4 | 112.1 / 73.8 / 80.1 | 112.6 / 68.4 / 75.1 | 115.1 / 71.0 / 84.3 |
+| Bias start-up, reference current within 10 % (us) | at most 10 | 0.21 | 0.24 | 0.16 | 0.20 |
+| Switch charge error, extracted switch, model bench (fC) | | -0.036 | +0.064 | -0.040 | -0.163 |
+| Switch charge error, 8 seeds at each corner (fC), project row | within 0.35 | -0.151 to +0.046 | -0.107 to +0.155 | -0.144 to +0.016 | -0.270 to -0.097 |
 | SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 85.61 | 84.75 | 85.85 | 85.90 |
 | THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -94.41 | -92.89 | -94.52 | -94.91 |
-| Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0058 | 0.0068 | 0.0048 | 0.0071 |
-| Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4689 | 2.1711 / 2.1643 | 0.9789 / 0.9741 | 2.0737 / 2.0666 |
+| Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0060 | 0.0070 | 0.0049 | 0.0073 |
+| Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4687 | 2.1710 / 2.1640 | 0.9788 / 0.9739 | 2.0736 / 2.0663 |
+| Bias start-up, OA1's tail current within 10 % (us), extracted bias, project row | at most 7 | 2.79 | 3.25 | 2.30 | 3.48 |
+| Clamp on-resistance, out to vcm (Ohm), extracted clamp, project row | at most 20 | 8.2 | 15.9 | 5.1 | 10.6 |
+| level_shifter delay, rise / fall (ns), extracted, project rows | at most 5 | 1.52 / 2.13 | 3.08 / 3.61 | 0.91 / 1.45 | 2.95 / 2.97 |
+| level_shifter_high delay, rise / fall (ns), extracted, project rows | at most 5 | 1.19 / 2.50 | 2.08 / 4.68 | 0.77 / 1.63 | 1.90 / 4.00 |
 | Logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
 | Setup / hold slack, slow corner (ns), flow, 5 % derate | at least 0 | 3.72 / 0.29 | | | |
 | Setup / hold slack, fast corner (ns), flow, 5 % derate | at least 0 | 4.46 / 0.12 | | | |
@@ -244,31 +253,36 @@ copies the two figures are for that one state (see `signoff/pending`).
 | Detailed-route violations of the logic, flow | 0 | 0 | | | |
 
 The model's SNDR and THD take the charge error at the row's 0.35 fC bound, on
-the side of each corner's own sign. The design targets beyond the rows are
-printed by the same run as stretch rows of the project's own:
+the side of each corner's own sign. The reference current now starts within
+a quarter of a microsecond, because the bias's replica branch lets it kick
+once (doc/design_failures.rst, Bias start-up kicked again), while the
+op-amps' tails follow through the soft start in 2.3 to 3.5 us. The design
+targets beyond the rows are printed by the same run as stretch rows of the
+project's own:
 
 | Design target | Target | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
 | SNDR (dB), model | at least 84 | 85.61 | 84.75 | 85.85 | 85.90 |
-| Wake-up (us) | at most 30 | 25.6 | 20.4 | 45.5, missed | 25.6 |
-| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 9.97 | | | |
-| Bias start-up (us) | at most 5 | 2.6 | 3.5 | 2.0 | 3.2 |
+| Wake-up (us) | at most 30 | 24.5 | 13.3 | 26.6 | 21.0 |
+| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 7.42 | | | |
+| Bias start-up, reference current (us) | at most 5 | 0.21 | 0.24 | 0.16 | 0.20 |
+| Bias start-up, OA1's tail current (us), extracted bias | at most 5 | 2.79 | 3.25 | 2.30 | 3.48 |
 
-At ff_cold the output steps by about +0.6 mV near 47 us after enable, and the
-wake-up is judged against the level after that step. The time of the step
-did not move with drive_en at 20 or 40 clocks or with the release at 72 or
-100 clocks, and its cause has not been found (see `signoff/pending`).
+The wake-up of 45.5 us that earlier runs printed at ff_cold was the bench's:
+its pulse clock reached the logic late by amounts that differed from bit to
+bit (doc/design_failures.rst, Logic clock edges in the channel bench).
 
 The supply power is that of the analog pins and the kit buffers at dvdd. The
 logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
 its power is not in the figure. The flow estimates the routed logic's power
 at 175 uW at typical (tt Liberty, vectorless, the sample bits toggling once
-in 256 clocks), which with the 3.16 mW above gives about 3.33 mW for the
+in 256 clocks), which with the 3.18 mW above gives about 3.36 mW for the
 channel. The planted faults are each caught in the same run: the comb without
 its sign extension by logic_bench (178519 mismatches), the slowed switch
-driver by sndr (74.10 to 77.22 dB), the cut Miller capacitor by
-stability_oa2 (2.98 to 14.84 deg), and the resistor unit wired into R1's leg
-by filter_core's LVS.
+driver by sndr (74.18 to 77.24 dB), the cut Miller capacitor by
+stability_oa2 (2.94 to 6.17 deg), the resistor unit wired into R1's leg by
+filter_core's LVS, and the shifters' stubs left in their default order by
+shifter_high_fall (5.04 ns at ss_hot against 5 ns, a narrow catch).
 
 The in-band noise by block at ss_hot, from model/noise_contributions.py on a
 schematic run of the noise bench (switch high, in a copy whose nodesets name
@@ -320,7 +334,7 @@ level_shifter_high.
 | `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests and the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 | `make layout` | draws every block's GDS under build/layout |
 | `make extracted` | extracts the drawn core and blocks with Magic through `signoff extract` and merges their fingers into build/extracted/CELL_merged.spice |
-| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors, the core extracted) and writes `doc/channel_tt.png` |
+| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors from its extraction) and writes `doc/channel_tt.png` |
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
 | `make logic-test` | the Icarus tests alone |
@@ -344,39 +358,48 @@ run named under Results repeats, drawn by tools/plot_channel.py.
 
 ## Run times
 
-CPU time of one run of each bench at tt, single-threaded ngspice, as printed
-by `/usr/bin/time` around `signoff sim signoff/audiodac.toml BENCH --corner tt
---samples 0` on the tree of d780960, all eight started together on the 8
-cores. Each figure of a bench that places filter_core includes about 19 s in
-which signoff extracts the core for that one run; `signoff run` extracts it
-once. The flow and logic rows are from earlier runs, as noted.
+CPU time of every bench in the CI run of a44f7f0 named under Results, summed
+over its runs by `python3 tools/run_times.py build/signoff`. Each deck prints
+ngspice's analysis time (`rusage time` at the end of its control section) and
+each command bench its own CPU time with that of its children (cpu_s). The
+channel's eight mismatch runs and four corners ran eight at a time beside the
+other benches, so each of its runs took about 830 s.
 
-| Bench | CPU time |
-|---|---|
-| channel | 464 s (7.7 min) |
-| stability | 112 s |
-| model | 94 s |
-| pd | 90 s |
-| noise (audiodac) | 58 s |
-| atten | 31 s |
-| charge | 22 s |
-| startup | 5 s |
-| flow | about 5 CPU minutes on 2 threads, in the runs that checked the clock gate |
-| logic | 5 s, on 43923cf |
+| Configuration | Fault | Bench | Runs | CPU s | CPU min |
+|---|---|---|---|---|---|
+| audiodac | | channel | 12 | 9966 | 166.1 |
+| audiodac | | charge | 32 | 737 | 12.3 |
+| audiodac | | model | 4 | 367 | 6.1 |
+| audiodac | | pd | 4 | 357 | 5.9 |
+| audiodac | | flow | 1 | 344 | 5.7 |
+| audiodac | switch_driver | model | 4 | 343 | 5.7 |
+| audiodac | | noise | 4 | 172 | 2.9 |
+| filter_core | | noise | 4 | 169 | 2.8 |
+| audiodac | | stability | 4 | 122 | 2.0 |
+| audiodac | miller_cap | stability | 4 | 116 | 1.9 |
+| audiodac | | atten | 4 | 59 | 1.0 |
+| blocks | | bias | 4 | 38 | 0.6 |
+| blocks | shifter_stubs | level_shifter | 4 | 14 | 0.2 |
+| blocks | | level_shifter | 4 | 13 | 0.2 |
+| audiodac | | startup | 4 | 12 | 0.2 |
+| blocks | | clamp | 4 | 10 | 0.2 |
+| audiodac | | logic | 1 | 7 | 0.1 |
+| audiodac | comb_sign | logic | 1 | 6 | 0.1 |
 
-A channel run at tt took 80,865 time points (70,473 accepted, 10,260
-rejected) and 365,949 Newton iterations, 459 of its 552 s in device
-evaluation, with `rusage all` on a copy of the deck run beside other work.
-
-The whole CI run, `.ci/run` on a clean clone of 9b54135 with an empty HOME on
-8 cores and nothing else running, took 1591 s (26.5 minutes) of wall time and
-158.0 minutes of user time, which `.ci/run` prints at its end, against a
-budget of 150 CPU minutes (see `signoff/pending`). On a 2-core machine the
-same user time is about 80 minutes of wall time. The run of d780960 took
-1796 s and 159.1 minutes with a tone run beside it for part of the time. Most of it is the twelve channel runs (four corners
-and eight mismatch seeds at tt), which signoff runs eight at a time. The
-charge-error row runs 32 short runs (8 seeds at each corner), the model bench
-four, the flow one, and the planted faults rerun the stability and sndr rows
-at every corner, the logic bench once and LVS once. The CI run of bb776a0,
-with a long tone run sharing the machine, printed the same figures in 3015 s
-of wall time and 185.5 minutes of user time.
+The benches took 214.2 CPU minutes in all. The whole run, `.ci/run` on a
+clean clone of a44f7f0 with an empty HOME on 8 cores and nothing else
+running, took 2228 s (37.1 minutes) of wall time and 218.0 minutes of user
+time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
+and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). On a
+2-core machine the same user time is about 110 minutes of wall time, under
+the 120 minute cut-off with little room; the channel runs would run two at a
+time there, with less contention, so each may take less CPU time than here.
+Against the earlier runs the stability bench fell from 134 to about 30 s a
+run (one copy of the filter, one operating point) and the power-down deck by
+a sixth (no 10 ns step limit), while the channel bench grew: its clock's
+pinned edges add about 15 % of time points, and the truncation tolerance of
+7 that it now needs adds about 40 % (doc/design_failures.rst, Channel run
+stopped by the time step). A channel run at tt took 127,406 time points
+(102,825 accepted, 24,447 rejected) and 497,007 Newton iterations at 7,
+against 93,161 points and 396,648 iterations at 14, with `rusage all` on a
+copy of the deck.
