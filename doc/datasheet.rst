@@ -656,9 +656,9 @@ run's figures.
 .. figure:: channel_tt.png
 
    out through wake-up and the step from mid-scale to half scale at tt, whole
-   channel with the extracted core and the logic as RTL, from ``make
-   channel`` on a fresh clone of commit 998a7a8, whose tt figures the CI run
-   of d780960 repeats, drawn by tools/plot_channel.py.
+   channel with every analog block extracted and the logic as RTL, from
+   ``make channel`` on a fresh clone of commit 79141ba, whose tt figures
+   repeat those of the CI run of a44f7f0, drawn by tools/plot_channel.py.
 
 .. figure:: model_spectrum.png
 

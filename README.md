@@ -352,9 +352,10 @@ matplotlib for the plots. The IHP SG13G2 kit is read from
 
 ![out through wake-up and the step](doc/channel_tt.png)
 
-The plot is from `make channel` on a fresh clone of commit 998a7a8 with an
-empty HOME (595 s of wall time, 589 s of user time), whose tt figures the CI
-run named under Results repeats, drawn by tools/plot_channel.py.
+The plot is from `make channel` on a fresh clone of commit 79141ba with an
+empty HOME (800 s of wall time, 793 s of user time, the channel run alone on
+the machine), whose tt figures repeat those of the CI run named under
+Results, drawn by tools/plot_channel.py.
 
 ## Run times
 
