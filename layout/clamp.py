@@ -4,19 +4,15 @@ import os
 import sys
 from functools import partial
 
-import pya
-
 sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, new_layout  # noqa: E402
 from blocks import Block, Channels, fmt, spread_stubs  # noqa: E402
 import blocks as device_blocks  # noqa: E402
 
 OUT = globals().get("out", "build/layout/clamp.gds")
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
+ly = new_layout()
 art = Drawing(ly, grid=5)
 box, label, via_array = art.box, art.label, art.via_array
 mos = partial(device_blocks.mos, art)

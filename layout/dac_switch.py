@@ -1,12 +1,10 @@
 import sys
 from pathlib import Path
 
-import pya
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, new_layout  # noqa: E402
 
 NETLIST = ROOT / "circuits" / "dac_switch.sp"
 GDS = ROOT / "build" / "layout" / "dac_switch.gds"
@@ -421,8 +419,7 @@ def check_tracks(spans, track_of):
 if __name__ == "__main__":
     # -rd out=FILE names the GDS
     gds = Path(globals().get("out", GDS))
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     top = draw(layout)
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))

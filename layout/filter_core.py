@@ -13,7 +13,7 @@ import pya
 
 sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, new_layout  # noqa: E402
 from blocks import Block, Channels, fmt, spread_stubs  # noqa: E402
 import blocks as device_blocks  # noqa: E402
 
@@ -21,9 +21,7 @@ CELL = globals().get("cell", "filter_core")
 OUT = globals().get("out", "build/layout/filter_core.gds")
 PNG = globals().get("png")
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
+ly = new_layout()
 art = Drawing(ly, grid=5)
 box, label, via_array, stack, snap = art.box, art.label, art.via_array, art.stack, art.snap
 mos, rppd_block, cmim_block, ring = (partial(f, art) for f in (

@@ -1,11 +1,9 @@
 import os
 import sys
 
-import pya
-
 sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, new_layout  # noqa: E402
 from blocks import Channels, cmim_block, mos  # noqa: E402
 
 # -rd cell=level_shifter_high draws the other variant, -rd out=FILE names the GDS
@@ -150,9 +148,7 @@ def column(art, rt, cell, net, x, y_track, y_edge):
 
 
 def main():
-    ly = pya.Layout()
-    ly.technology_name = "sg13g2"
-    ly.dbu = 0.001
+    ly = new_layout()
     top = draw(ly, CELL)
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
     ly.write(OUT)

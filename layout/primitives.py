@@ -19,6 +19,14 @@ VIAS = {  # via between METALS[i] and METALS[i+1]: size, pitch, enclosure below,
 LIBRARY = "SG13_dev"
 
 
+def new_layout():
+    """An empty layout on the kit's technology with a 1 nm database unit."""
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
 class Drawing:
     """Boxes, labels and kit PCells in the cells of one layout, in um snapped to a grid in nm."""
 
