@@ -27,16 +27,23 @@ KLAYOUT  ?= klayout
 LAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS   := bias clamp level_shifter level_shifter_high
 LAYOUTS  := $(patsubst %,build/layout/%.gds,filter_core dac_switch $(BLOCKS))
+MACRO    := build/layout/audiodac.gds
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
 
 # Magic writes one device a finger, which slows every bench several times, so
 # the benches simulate its netlist with the fingers merged back into devices.
-extracted: build/extracted/filter_core_merged.spice $(patsubst %,build/extracted/%_merged.spice,$(BLOCKS))
+extracted: build/extracted/filter_core_merged.spice $(patsubst %,build/extracted/%_merged.spice,$(BLOCKS)) \
+  build/extracted/audiodac_merged.spice
 
 build/extracted/filter_core_merged.spice: build/layout/filter_core.gds tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/filter_core.toml filter_core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/filter_core.spice $@
+
+# the whole macro, extracted once; every configuration that places it names this file
+build/extracted/audiodac_merged.spice: $(MACRO) tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/macro.toml audiodac -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/audiodac.spice $@
 
 build/extracted/%_merged.spice: build/layout/%.gds tools/merge_fingers.py
 	$(SIGNOFF) extract signoff/blocks.toml $* -D merged=
@@ -57,6 +64,12 @@ build/layout/filter_core.gds: layout/dac_switch.py layout/blocks.py circuits/fil
 build/layout/bias.gds: circuits/bias.sp layout/blocks.py
 build/layout/clamp.gds: circuits/clamp.sp layout/blocks.py
 build/layout/level_shifter.gds: circuits/level_shifter.sp layout/blocks.py
+
+# the macro from the drawn blocks' GDS, with its abstract; it checks the charge deck's
+# reference track resistances against its drawing
+$(MACRO): layout/audiodac.py layout/primitives.py layout/blocks.py tools/netlist.py circuits/audiodac.sp \
+  benches/charge.sp $(patsubst %,build/layout/%.gds,filter_core $(BLOCKS))
+	$(call klayout_run,audiodac,$<)
 
 # both shifters from one script, each in a run of its own
 build/layout/level_shifter_high.gds: layout/level_shifter.py layout/blocks.py layout/primitives.py tools/netlist.py \

@@ -8,16 +8,19 @@ dac_switch charge: charge into R1 for each pair of successive bits, and the char
 .param t0=20n
 .param vcm={vdd/2}
 
-* reference tracks, pin to switch, an equal estimate on each side until the
-* macro and its tracks are drawn
-.param rtrack=2
+* reference tracks from the macro's pins to the switch, as drawn
+* The extraction gives no resistance, so each side's track is put in here with
+* the figure that layout/audiodac.py computes from its squares and cuts and
+* checks against these lines when it draws the macro.
+.param rtrack_p=7.15
+.param rtrack_n=7.15
 
 * supplies, references as on the board, virtual ground at vcm
 vdl dvdd 0 {vdd_logic}
 vav avdd 0 {vdd}
 xrefs vrefp_pin vrefn_pin vcm_pin load board_refs
-rtp vrefp_pin vrefp {rtrack}
-rtn vrefn_pin vrefn {rtrack}
+rtp vrefp_pin vrefp {rtrack_p}
+rtn vrefn_pin vrefn {rtrack_n}
 vvg vg 0 {vcm}
 
 * logic drive, 50 ohm and 1 ns edges, data launched 2 ns after the clock rises

@@ -1,5 +1,11 @@
 * audiodac: channel top, logic buffers, level shifters, bias, filter core, clamp
 
+.include filter_core.sp
+.include bias.sp
+.include clamp.sp
+.include level_shifter.sp
+.include level_shifter_high.sp
+
 .subckt audiodac avdd dvdd vss vrefp vrefn vcm out data dac_clk sw_en bias_en drive_en clamp
 
 * logic-side buffers
@@ -27,31 +33,5 @@ xcore data_h data_hb clk_h clk_hb en_h en_hb bias_h bias_hb drive_h drive_hb
 
 * wake-up clamp
 xclamp clamp_h clamp_hb out vcm x1 v1 x2 out avdd vss clamp
-
-* estimated wire loads
-cw_data_d  data_d    vss 10f
-cw_clk_d   clk_d     vss 10f
-cw_sw_d    sw_en_d   vss 10f
-cw_bias_d  bias_en_d vss 10f
-cw_drive_d drive_d   vss 10f
-cw_clamp_d clamp_d   vss 10f
-cw_data    data_h    vss 10f
-cw_datab   data_hb   vss 10f
-cw_clk     clk_h     vss 10f
-cw_clkb    clk_hb    vss 10f
-cw_en      en_h      vss 10f
-cw_enb     en_hb     vss 10f
-cw_bias    bias_h    vss 30f
-cw_biasb   bias_hb   vss 30f
-cw_drive   drive_h   vss 10f
-cw_driveb  drive_hb  vss 10f
-cw_clamp   clamp_h   vss 30f
-cw_clampb  clamp_hb  vss 30f
-cw_ib1 ib1 vss 10f
-cw_io1 io1 vss 10f
-cw_ib2 ib2 vss 10f
-cw_io2 io2 vss 10f
-cw_ib3 ib3 vss 10f
-cw_io3 io3 vss 10f
 
 .ends audiodac

@@ -722,3 +722,16 @@ pg and st) as a nodeset beside the flop's. On the CI run's decks the four
 corners then gave the same out_v, attenuation and noise to every printed
 digit, and the fault's copy gave an SNDR of 74.18 to 77.24 dB at the four
 corners, under the 82 dB row.
+
+First assembly of the macro
+---------------------------
+The first LVS of the whole macro found the input inverter's PMOS of the data
+shifter with its source and n-well on a net of their own. The dvdd bus over
+the shifters ran from the first shifter's dvdd stub to the dvdd pin's line,
+which stood west of the last shifter's stub. The bus now spans every stub
+and the pin's line. DRC then found six Metal2 pads under the buffers' X
+vias below the minimum area (0.09 against 0.144 um2), and two Via2 rows
+where the clamp's first vcm and out columns land on their channel tracks,
+which ended 0.055 um inside the first cut. The pads are 0.3 by 0.5 um and
+the tracks run to the column's outer edge. Both are in layout/audiodac.py,
+and the macro is DRC and LVS clean with 339 devices and 13 ports.

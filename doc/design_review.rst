@@ -226,10 +226,14 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        resistances). At a 0.5 fC bound the model's THD stood at -89.5 dB at
        ss_hot, where the seeded noise adds to the second harmonic's bins,
        so the row bounds E at 0.35 fC, the design target, which the drawn
-       switch holds with about 0.08 fC to spare.
+       switch holds with about 0.08 fC to spare. In the drawn macro vrefp
+       and vrefn run on Metal4 from the west edge to the switch's straps,
+       vrefp the mirror image of vrefn, 7.15 Ohm each from their squares and
+       cuts, and the charge deck puts that resistance on each side.
      - row ``charge_error`` (``benches/charge.sp``); model bench
        ``charge_error_used_fc``, ``thd_db`` and ``sndr_db``; row
-       ``sndr_target``
+       ``sndr_target``; layout/audiodac.py stops if the charge deck's track
+       resistances differ from its drawing
    * - DR-23
      - The macro's noise row needs a bench that places the whole flat
        extraction, but the held benches place filter_core, bias and clamp

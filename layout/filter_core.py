@@ -13,7 +13,7 @@ import pya
 
 sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing, new_layout  # noqa: E402
+from primitives import Drawing, new_layout, picture  # noqa: E402
 from blocks import Block, Channels, fmt, spread_stubs  # noqa: E402
 import blocks as device_blocks  # noqa: E402
 
@@ -443,30 +443,7 @@ def main():
     ly.write(OUT)
     print("wrote", OUT, top.name, top.bbox())
     if PNG:
-        picture(OUT, PNG)
-
-
-def picture(gds, png, width=1200):
-    # the whole layout in the kit's colours, tagged with its generator
-    import struct
-    import zlib
-    view = pya.LayoutView()
-    view.load_layout(gds, 0)
-    view.max_hier()
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    bb = view.cellview(0).layout().top_cell().dbbox()
-    height = int(width * bb.height() / bb.width())
-    view.resize(width, height)
-    view.zoom_box(bb.enlarged(bb.width() * 0.01, bb.height() * 0.01))
-    view.save_image(png, width, height)
-    data = open(png, "rb").read()
-    text = b"Software\0layout/filter_core.py from circuits/*.sp, " + gds.encode()
-    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
-    open(png, "wb").write(data[:33] + chunk + data[33:])
-    print("wrote", png, len(data) // 1000, "kB")
+        picture(OUT, PNG, "layout/filter_core.py from circuits/*.sp")
 
 
 main()

@@ -1,3 +1,7 @@
+import os
+import struct
+import zlib
+
 import pya
 
 # gds layer numbers of the kit, texts on datatype 25 of their metal
@@ -102,3 +106,24 @@ class Drawing:
             via, size, pitch, below, above = VIAS[k]
             inset = max(below, above) if METALS[k + 1] != "TopMetal1" else 0.45
             self.via_array(cell, via, size, pitch, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def picture(gds, png, generator, width=1200):
+    """A PNG of the whole layout in the kit's colours, tagged with its generator."""
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.max_hier()
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    bb = view.cellview(0).layout().top_cell().dbbox()
+    height = int(width * bb.height() / bb.width())
+    view.resize(width, height)
+    view.zoom_box(bb.enlarged(bb.width() * 0.01, bb.height() * 0.01))
+    view.save_image(png, width, height)
+    data = open(png, "rb").read()
+    text = b"Software\0" + (generator + ", " + gds).encode()
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    open(png, "wb").write(data[:33] + chunk + data[33:])
+    print("wrote", png, len(data) // 1000, "kB")

@@ -9,10 +9,11 @@ active-RC biquad with a real double pole at 44.1 kHz, built on 3.3 V sg13_hv
 devices, removes the shaped quantization noise. The channel wakes from
 power-down without a click. Its main figure is in-band output noise. Every
 analog block (the filter core with its switch, the bias, the clamp and the
-two level shifters) is drawn in KLayout from the kit's PCells, and the
-transistor rows are judged on their extraction. The blocks are not yet
-assembled into the macro's top cell. The integrator's reference is
-the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+two level shifters) is drawn in KLayout from the kit's PCells and
+assembled with six kit buffers into the macro's top cell, with its pins and
+abstract, and the transistor rows are judged on the whole macro's
+extraction. The integrator's reference is the datasheet,
+[doc/datasheet.rst](doc/datasheet.rst).
 
 Two commands cover most use, from a fresh clone with the tools listed under
 Using it on the machine:
@@ -60,7 +61,7 @@ pole that R5 || R6 makes with OA3's input capacitance.
 | clamp | circuits/clamp.sp, layout/clamp.py | transmission gates out to vcm, x1 to v1 and x2 to out |
 | res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units; 50 cap_cmim units and OA3's 1.9 pF lead capacitor across R6 |
 | filter_core | circuits/filter_core.sp, layout/filter_core.py | switch, three op-amps and the arrays; the drawn core, whose one output port out is OA2's output |
-| audiodac | circuits/audiodac.sp | channel top with the logic buffers, shifters, bias, core and clamp |
+| audiodac | circuits/audiodac.sp, layout/audiodac.py | the macro: six kit buffers, six shifters, bias, core and clamp, with its supply rings and pins |
 | logic | rtl/*.sv | CIC interpolator, Boser-Wooley modulator, sequencer and clock gate |
 
 ## Layout
@@ -98,6 +99,36 @@ bottom edge and its outputs on the top.
 | clamp | 81.4 x 47.7 | 3,880 |
 | level_shifter, level_shifter_high | 24.6 x 39.5 | 973 each |
 
+layout/audiodac.py assembles the macro. It reads the drawn blocks' GDS
+files and the kit's sg13g2_buf_1 from the kit's standard-cell GDS, drops the
+placed cells' own labels (in the flat macro they would name nets of other
+names), places the cells, draws straight tracks between them and two supply
+rings, labels every port in the top cell and writes build/layout/audiodac.gds
+with its abstract build/layout/audiodac.lef. The core fills the east. The
+logic strip runs along the north edge over the west column, the six buffers
+over their shifters inside a vss guard ring of their own, and dvdd reaches
+nothing else. The twelve switch and enable lines leave the strip down a
+bundle beside the core's west edge between two vss shields, and the six
+switch lines turn east into the switch. The bias stands west of OA1 under
+the core's channel, its six outputs rising on Metal4 into the channel's
+tracks. The clamp sits above the channel's west end, upside down, its x1,
+v1, x2, out and vcm columns dropping into the same tracks. The plan put the
+clamp between OA2 and the capacitor array, but the drawn core leaves 21 um
+there for the clamp's 47.7 um, and the west end is where the tracks of all
+five of its nets begin. vrefp and vrefn run on Metal4 from the west edge to
+the switch's reference straps, one the mirror image of the other about the
+straps' middle, 7.1 um wide and 3 um between the switch's capacitor pads.
+The script computes each track's resistance from its squares and cuts
+(7.15 Ohm each), and stops if benches/charge.sp, which puts that resistance
+in each side's path, holds another figure. out and vcm leave the channel's
+east end, 3 um wide, for the east edge. avdd and vss are two TopMetal1
+rings, strapped to both ends of the core's channel rails and to the rails of
+the bias, the clamp and the shifters.
+
+| Block | Size (um) | Area (um2) |
+|---|---|---|
+| audiodac, the whole macro | 1013 x 705 | 714,165 |
+
 `make layout` writes every GDS file under build/layout, and none is
 committed.
 
@@ -114,12 +145,16 @@ one instance (`make extracted`, tools/merge_fingers.py), which keeps every
 capacitor and cuts the noise bench from 8.3 to 0.5 CPU minutes. signoff
 matches the merged netlist against the schematic and compares its capacitance
 with Magic's before the benches use it. DRC and LVS of filter_core and
-dac_switch run in signoff/filter_core.toml, and those of the bias, the clamp
+dac_switch run in signoff/filter_core.toml, those of the bias, the clamp
 and the two shifters in signoff/blocks.toml, where each block's row is judged
-on its own merged extraction. Every deck that places a drawn block simulates
-its extraction, merged for every block but the switch, whose charge error
-moved when its fingers were merged (doc/design_failures.rst, Switch
-extraction with merged fingers).
+on its own merged extraction, and those of the whole macro with its LEF check
+in signoff/macro.toml. The macro is extracted once and its fingers merged
+(build/extracted/audiodac_merged.spice), and every deck that places the whole
+channel (channel, pd) simulates that netlist, named by path in both
+signoff/audiodac.toml and signoff/macro.toml. A deck that places one block
+alone simulates that block's own extraction, merged for every block but the
+switch, whose charge error moved when its fingers were merged
+(doc/design_failures.rst, Switch extraction with merged fingers).
 
 ## Model
 
