@@ -41,10 +41,10 @@ leaves VCM only by the filter's own offset.
 
 The filter core (the switch, the three op-amps, the resistor array and the
 capacitor array), the bias, the clamp and the two level shifters are each
-drawn from the kit's PCells, and the channel's figures below are simulated on
-their extracted layouts where the Netlist column says so. The blocks are not
-yet assembled into the macro's top cell, so the wiring between them is an
-estimate.
+drawn from the kit's PCells and assembled with six kit buffers into the
+macro's top cell, 1013 um by 705 um, with its abstract for the chip's
+integrator (Macro layout). The channel's figures below are simulated on the
+whole macro's extraction where the Netlist column says so.
 
 Pins
 ----
@@ -114,6 +114,101 @@ logic inputs are driven only by the outputs of the same name of
      - 1.2 V logic
      - high ties out to vcm and shorts C1 and C2
 
+Each pin lies on one edge of the macro, on the metal and at the place that
+its abstract, build/layout/audiodac.lef, gives (layout/audiodac.py writes
+both). Coordinates are from the macro's lower left corner, and the centre is
+that of the pin's shape in the abstract. avdd and vss are the west and east
+sides of two TopMetal1 rings that run round the whole macro, avdd outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 16 16 28
+
+   * - Pin
+     - Layer
+     - Edge
+     - Centre x (um)
+     - Centre y (um)
+     - Width (um)
+   * - avdd
+     - TopMetal1
+     - west, east
+     - 2.0, 1011.0
+     - 352.5
+     - 4.0, ring side
+   * - vss
+     - TopMetal1
+     - west, east
+     - 8.0, 1005.0
+     - 352.5
+     - 4.0, ring side
+   * - dvdd
+     - Metal2
+     - north
+     - 161.77
+     - 704.5
+     - 2.0
+   * - vrefp
+     - Metal4
+     - west
+     - 0.5
+     - 462.70
+     - 7.1
+   * - vrefn
+     - Metal4
+     - west
+     - 0.5
+     - 437.95
+     - 7.1
+   * - vcm
+     - Metal2
+     - east
+     - 1012.5
+     - 416.80
+     - 3.0
+   * - out
+     - Metal2
+     - east
+     - 1012.5
+     - 413.20
+     - 3.0
+   * - clamp
+     - Metal2
+     - north
+     - 25.09
+     - 704.5
+     - 0.3
+   * - bias_en
+     - Metal2
+     - north
+     - 46.53
+     - 704.5
+     - 0.3
+   * - drive_en
+     - Metal2
+     - north
+     - 74.17
+     - 704.5
+     - 0.3
+   * - sw_en
+     - Metal2
+     - north
+     - 101.81
+     - 704.5
+     - 0.3
+   * - dac_clk
+     - Metal2
+     - north
+     - 129.45
+     - 704.5
+     - 0.3
+   * - data
+     - Metal2
+     - north
+     - 157.09
+     - 704.5
+     - 0.3
+
 The logic's ports are those of ``audiodac_logic`` in rtl/audiodac_logic.sv.
 Every port is in the dvdd domain and every flip-flop is clocked by clk.
 
@@ -152,6 +247,32 @@ Every port is in the dvdd domain and every flip-flop is clocked by clk.
      - 1.2 V logic
      - to the macro's pins of the same name. data and dac_clk are held low
        while sw_en is low
+
+Macro layout
+------------
+
+The macro is one block of 1013 um by 705 um (0.714 mm2) with its origin at
+the lower left corner, drawn on Metal1 to TopMetal1 and obstructed on every
+one of those layers outside its pins, so the chip's router passes over it
+on TopMetal2 only. It is DRC and LVS clean against circuits/audiodac.sp with
+339 devices, and its abstract passes signoff's LEF check
+(signoff/macro.toml).
+
+.. image:: audiodac_layout.png
+   :width: 100%
+
+The filter core fills the east. The logic strip of six buffers and six
+shifters runs along the north edge at the west, inside a vss guard ring of
+its own, and dvdd reaches nothing else. The switch lines run down a bundle
+beside the core's west edge between two vss shields into the switch at the
+core's north-west. The bias stands west of OA1 under the core's signal
+channel and the clamp above that channel's west end. vrefp and vrefn reach
+the switch from the west edge on Metal4 tracks drawn as mirror images,
+7.15 Ohm each from their drawn squares and cuts, which the charge-error row
+includes on each side. out reaches its pin from OA2's output through about
+10 Ohm of Metal2, outside the filter's loop, 0.1 % of a 10 kOhm load. The
+extraction holds capacitance only, so these resistances are not in the
+macro's netlist.
 
 Operating conditions
 --------------------

@@ -735,3 +735,14 @@ where the clamp's first vcm and out columns land on their channel tracks,
 which ended 0.055 um inside the first cut. The pads are 0.3 by 0.5 um and
 the tracks run to the column's outer edge. Both are in layout/audiodac.py,
 and the macro is DRC and LVS clean with 339 devices and 13 ports.
+
+Macro redrawn in the Miller capacitor fault's copy
+--------------------------------------------------
+The first CI run with the macro failed the planted miller_cap fault, because
+the fault's build stopped in layout/audiodac.py. With the Miller capacitors
+cut to a tenth the op-amp cell is 95.6 um lower, so the core's channel moved
+down with it, and the macro's heights, given in the core's frame, no longer
+met the channel's tracks. Every height of the macro is now taken from the
+core's channel and its outline (the lowest track's lower edge, the core's
+top and bottom), which drew the same GDS and LEF for the core as drawn (XOR
+identical) and a macro that matches its schematic in the fault's copy.

@@ -32,13 +32,16 @@ INST = {i["name"]: i for i in NET["audiodac"]["instances"]}
 SHEET = {"Metal4": 0.103}
 CUT = {"Via2": 20.0, "Via3": 20.0}
 
-# floorplan in the core's frame, um
+# floorplan in the core's frame, um. Heights are taken from the core's signal channel
+# (its lowest track's lower edge), so that a redrawn core keeps every block in place
+# about it.
 RING_W, RING_GAP = 4.0, 2.0          # vss ring inside, avdd ring outside it
-WEST, SOUTH, EAST, NORTH = -196.0, -1.5, 797.0, 683.5   # inner edge of the vss ring
-BIAS_X, BIAS_TOP = -66.0, 396.0      # bias mirrored, its outputs up into the channel
-CLAMP_X, CLAMP_BOTTOM = -97.0, 458.0  # clamp upside down, its pins down into the channel
-STRIP_X, STRIP_PITCH, STRIP_TOP = -190.0, 27.64, 672.0   # shifters upside down
-BUFFER_Y = 674.5                     # buffers over their shifters
+WEST, EAST = -196.0, 797.0           # inner edges of the vss ring
+RING_CLEAR = (2.15, 2.3)             # from the core's bottom and top
+BIAS_X, BIAS_BELOW = -66.0, 3.6      # bias mirrored, its outputs up into the channel
+CLAMP_X, CLAMP_ABOVE = -97.0, 58.4   # clamp upside down, its pins down into the channel
+STRIP_X, STRIP_PITCH, STRIP_ABOVE = -190.0, 27.64, 272.4   # shifters upside down
+BUFFER_ABOVE = 274.9                 # buffers over their shifters
 BUNDLE = -16.5                       # first of twelve lines 1 um apart
 LINE_W = 0.3
 # shifters west to east, the switch lines' nearest the core
@@ -49,9 +52,10 @@ BUNDLE_ORDER = ["bias_h", "bias_hb", "clamp_h", "clamp_hb", "drive_h", "drive_hb
                 "en_h", "en_hb", "clk_h", "clk_hb", "data_h", "data_hb"]
 # vrefp and vrefn: wide on Metal4 to the switch's edge, narrow between its capacitor's
 # Metal4 pads, one the mirror image of the other
-REF_WIDE, REF_NARROW, REF_NECK, REF_TOP = 7.1, 3.0, 33.0, 430.0
-# out and vcm to the east edge, 3 um wide past the end of the core's channel
-OUT_WIDE, VCM_WIDE = (400.2, 403.2), (403.8, 406.8)
+REF_WIDE, REF_NARROW, REF_NECK, REF_ABOVE = 7.1, 3.0, 33.0, 4.5
+# out and vcm to the east edge, 3 um wide past the end of the core's channel, as
+# growth below and above their tracks
+OUT_WIDE, VCM_WIDE = (2.4, 0.2), (1.8, 0.8)
 DVDD_W = 2.0
 DIRECTION = {"data": "INPUT", "dac_clk": "INPUT", "sw_en": "INPUT", "bias_en": "INPUT",
              "drive_en": "INPUT", "clamp": "INPUT", "vrefp": "INOUT", "vrefn": "INOUT",
@@ -180,13 +184,13 @@ class Wires:
                                            (layer, net, net2, max(x0, u0), max(y0, v0)))
 
 
-def rings(top):
+def rings(top, south, north):
     """The two supply rings on TopMetal1, each as its four sides."""
     sides = {}
     for k, n in enumerate(("vss", "avdd")):
         grow = k * (RING_W + RING_GAP)
-        x0, y0 = WEST - grow - RING_W, SOUTH - grow - RING_W
-        x1, y1 = EAST + grow + RING_W, NORTH + grow + RING_W
+        x0, y0 = WEST - grow - RING_W, south - grow - RING_W
+        x1, y1 = EAST + grow + RING_W, north + grow + RING_W
         sides[n] = {"west": (x0, y0, x0 + RING_W, y1), "east": (x1 - RING_W, y0, x1, y1),
                     "south": (x0, y0, x1, y0 + RING_W), "north": (x0, y1 - RING_W, x1, y1)}
         for side in sides[n].values():
@@ -208,7 +212,7 @@ def reference_tracks(top, west, straps):
     xs0, xs1 = straps["vrefn"][0], min(straps["vrefn"][2], straps["vrefp"][2])
     assert abs(straps["vrefp"][0] - xs0) < 1e-6, "reference straps do not start at one x"
     narrow = (REF_NECK - 1.0, n0 - 0.1, xs1, n0 - 0.1 + REF_NARROW)
-    wide = (west, REF_TOP - REF_WIDE, REF_NECK, REF_TOP)
+    wide = (west, n0 + REF_ABOVE - REF_WIDE, REF_NECK, n0 + REF_ABOVE)
     squares = (wide[2] - wide[0]) / REF_WIDE + (narrow[2] - REF_NECK) / REF_NARROW
     result = {}
     for n, sign in (("vrefn", 1), ("vrefp", -1)):
@@ -244,19 +248,21 @@ def check_charge_deck(tracks):
 def draw():
     top = ly.create_cell("audiodac")
     wires = Wires(top)
-    sides = rings(top)
     core = Placed(top, *load("build/layout/filter_core.gds", "filter_core"), 0.0, 0.0)
+    band = core.under("x1", "Metal2")[1]
+    sides = rings(top, core.bbox().bottom - RING_CLEAR[0], core.bbox().top + RING_CLEAR[1])
+    strip_top, buffer_y = band + STRIP_ABOVE, band + BUFFER_ABOVE
     bias_cell, bias_labels = load("build/layout/bias.gds", "bias")
-    bias = Placed(top, bias_cell, bias_labels, BIAS_X, BIAS_TOP - bias_cell.dbbox().top, "M90")
+    bias = Placed(top, bias_cell, bias_labels, BIAS_X, band - BIAS_BELOW - bias_cell.dbbox().top, "M90")
     clamp_cell, clamp_labels = load("build/layout/clamp.gds", "clamp")
-    clamp = Placed(top, clamp_cell, clamp_labels, CLAMP_X, CLAMP_BOTTOM + clamp_cell.dbbox().top, "M0")
+    clamp = Placed(top, clamp_cell, clamp_labels, CLAMP_X, band + CLAMP_ABOVE + clamp_cell.dbbox().top, "M0")
     drawn = {name: load("build/layout/%s.gds" % name, name) for name in ("level_shifter", "level_shifter_high")}
     buffer_cell, buffer_labels = load(os.path.join(KIT, "gds/sg13g2_stdcell.gds"), "sg13g2_buf_1")
     shifters, buffers = {}, {}
     for k, inst in enumerate(STRIP):
-        shifters[inst] = Placed(top, *drawn[INST[inst]["model"]], STRIP_X + k * STRIP_PITCH, STRIP_TOP, "M0")
+        shifters[inst] = Placed(top, *drawn[INST[inst]["model"]], STRIP_X + k * STRIP_PITCH, strip_top, "M0")
         # the buffer's X over the shifter's in
-        buffers[inst] = Placed(top, buffer_cell, buffer_labels, shifters[inst].pin("in")[0] - 1.45, BUFFER_Y)
+        buffers[inst] = Placed(top, buffer_cell, buffer_labels, shifters[inst].pin("in")[0] - 1.45, buffer_y)
     pins = {}
 
     # the core's channel tracks, carried west or east on their own heights
@@ -375,9 +381,9 @@ def draw():
     # vcm and out east to their pins, widened where the channel's other tracks have ended
     xe = sides["avdd"]["east"][2]
     xw = max(channel[n][2] for n in channel if n not in ("avdd", "vss")) + 1.0
-    for n, (w0, w1) in (("out", OUT_WIDE), ("vcm", VCM_WIDE)):
+    for n, (grow_down, grow_up) in (("out", OUT_WIDE), ("vcm", VCM_WIDE)):
         x0, y0, x1, y1 = channel[n]
-        assert w0 <= y0 and y1 <= w1, (n, "wide run off its track")
+        w0, w1 = y0 - grow_down, y1 + grow_up
         box(top, "Metal2", x1 - 0.3, y0, xw + 0.5, y1)
         box(top, "Metal2", xw, w0, xe, w1)
         pins[n] = ("Metal2", (xe - 1.0, w0, xe, w1))
@@ -394,18 +400,18 @@ def draw():
     bx0 = min(b.bbox().left for b in bufs) - 1.0
     bx1 = max(b.bbox().right for b in bufs) + 1.0
     for y0, y1 in ((-0.22, 0.22), (3.56, 4.0)):
-        box(top, "Metal1", bx0, BUFFER_Y + y0, bx1, BUFFER_Y + y1)
+        box(top, "Metal1", bx0, buffer_y + y0, bx1, buffer_y + y1)
     # each buffer's X down into its shifter's in
     for inst in STRIP:
         n = net(inst, "in")
         x, y = buffers[inst].at(1.45, 2.6)
         box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         box(top, "Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-        wires.run(n, "Metal3", x, y, x, STRIP_TOP)
+        wires.run(n, "Metal3", x, y, x, strip_top)
         wires.turn(n, x, y)
     # dvdd: a bus over the shifters' dvdd stubs, up through the buffers' rail to its pin
     yn = sides["avdd"]["north"][3]
-    ybus = STRIP_TOP + 1.2
+    ybus = strip_top + 1.2
     xd = bx1 + 1.0 + DVDD_W / 2
     for s in row:
         x, y = s.pin("dvdd")
@@ -414,8 +420,8 @@ def draw():
     stubs = [s.pin("dvdd")[0] for s in row] + [xd]
     wires.run("dvdd", "Metal2", min(stubs), ybus, max(stubs), ybus)
     wires.add("dvdd", "Metal2", xd - DVDD_W / 2, ybus - 0.15, xd + DVDD_W / 2, yn)
-    box(top, "Metal1", bx1 - 0.5, BUFFER_Y + 3.56, xd + DVDD_W / 2, BUFFER_Y + 4.0)
-    via_array(top, "Via1", 0.19, 0.48, xd - DVDD_W / 2 + 0.1, BUFFER_Y + 3.6, xd + DVDD_W / 2 - 0.1, BUFFER_Y + 3.96)
+    box(top, "Metal1", bx1 - 0.5, buffer_y + 3.56, xd + DVDD_W / 2, buffer_y + 4.0)
+    via_array(top, "Via1", 0.19, 0.48, xd - DVDD_W / 2 + 0.1, buffer_y + 3.6, xd + DVDD_W / 2 - 0.1, buffer_y + 3.96)
     pins["dvdd"] = ("Metal2", (xd - DVDD_W / 2, yn - 1.0, xd + DVDD_W / 2, yn))
     # logic pins straight up from each buffer's A
     for inst in STRIP:
@@ -428,9 +434,9 @@ def draw():
     gx0 = min(s.bbox().left for s in row) - 3.0
     gx1 = max(s.bbox().right for s in row) + 3.0
     gy0 = below - 3.0
-    gy1 = BUFFER_Y + 3.78 + 2.0
+    gy1 = buffer_y + 3.78 + 2.0
     ring(art, top, gx0, gy0, gx1, gy1)
-    box(top, "Metal1", gx0 + 0.1, BUFFER_Y - 0.22, bx0 + 0.5, BUFFER_Y + 0.22)
+    box(top, "Metal1", gx0 + 0.1, buffer_y - 0.22, bx0 + 0.5, buffer_y + 0.22)
     _, vy0, _, vy1 = row[0].under("vss", "Metal2")
     via_array(top, "Via1", 0.19, 0.48, gx0 + 0.15, vy0 + 0.1, gx0 + 0.85, vy1 - 0.1)
 
