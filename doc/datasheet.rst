@@ -371,15 +371,17 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. Every figure with a run named CI a44f7f0 was printed by
-one ``.ci/run`` on a clean clone of commit a44f7f0 on 8 cores, the run that
-the README's Results section reports, in which all three sign-off
+typical figure only. Every figure with a run named CI afdad27 was printed by
+one ``.ci/run`` on a clean clone of commit afdad27 on 8 cores, the run that
+the README's Results section reports, in which all four sign-off
 configurations end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
-the Netlist column, extracted means every analog block from its own extracted
-layout, with the kit's logic buffers as schematics, the wiring between the
-blocks as the estimated loads in circuits/audiodac.sp (the blocks are not
-assembled yet) and the logic as RTL in d_cosim, and schematic means that the row's bench uses schematics alone. Model means the real-number model with its
+the Netlist column, macro means the whole macro's extraction with its
+fingers merged, the kit's buffers and all wiring between the blocks included,
+and the logic as RTL in d_cosim. Extracted means the core, bias and clamp
+placed apart, each from its own extracted layout, with the shifters left out
+and their outputs held (the held benches), and schematic means that the
+row's bench uses schematics alone. Model means the real-number model with its
 parameters from block runs at the same corner (the switch and the held filter
 extracted, the op-amp a schematic), RTL the logic in Icarus, and flow the
 routed logic from the stock OpenROAD flow.
@@ -402,42 +404,50 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - In-band output noise at tt, stretch goal (uVrms)
      -
      - 15.94
      -
      - at most 14, not met
      - extracted
-     - CI a44f7f0
+     - CI afdad27
+   * - In-band output noise, both switch states reached, driven at the pins
+       only, .noise estimate (uVrms)
+     - 13.87
+     - 15.94
+     - 19.15
+     - at most 24
+     - macro
+     - CI afdad27
    * - Output change, code step from mid-scale to half scale (V)
-     - 0.5004
-     - 0.5005
-     - 0.5013
+     - 0.4997
+     - 0.5011
+     - 0.5011
      - 0.495 to 0.505
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Output change under mismatch, 8 seeds at tt (V)
-     - 0.5000
+     - 0.5002
      -
-     - 0.5017
+     - 0.5020
      - 0.495 to 0.505
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
      - 3.18
      -
      - at most 3.8 at tt
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
      - 78.8
      - 81.0
      - at least 70
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -446,187 +456,187 @@ routed logic from the stock OpenROAD flow.
      - extracted
      - datasheet runs
    * - Wake-up, enable edge to within 1 mV of the settled output (us)
-     - 13.3
-     - 24.5
+     - 16.5
+     - 25.6
      - 26.6
      - at most 50
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Wake-up pop, peak (mV)
      - 3.9
-     - 4.9
-     - 4.9
+     - 4.1
+     - 5.0
      - at most 20
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
-     - 3.8
+     - 3.6
      -
-     - 6.7
+     - 5.8
      - at most 20
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Power-down current from avdd at 125 C, logic clocked (uA)
      - 0.018
      - 0.029
      - 0.062
      - at most 2
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
-     - extracted
-     - CI a44f7f0
+     - macro
+     - CI afdad27
    * - Phase margin of OA1 in the filter loop (deg)
      - 112.1
      - 112.8
      - 115.1
      - at least 45
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
      - 68.4
      - 71.1
      - 73.8
      - at least 45
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - Phase margin of OA3 in the filter loop (deg)
      - 75.1
      - 78.4
      - 84.3
      - at least 45
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - Bias start-up, enable to within 10% of the reference current (us)
      - 0.16
      - 0.21
      - 0.24
      - at most 10
      - extracted
-     - CI a44f7f0
+     - CI afdad27
    * - Bias start-up, enable to within 10% of OA1's tail current (us)
      - 2.30
      - 2.79
      - 3.48
      - at most 7, project row
      - extracted bias
-     - CI a44f7f0
+     - CI afdad27
    * - Clamp on-resistance, out to vcm at mid-supply (Ohm)
      - 5.1
      - 8.2
      - 15.9
      - at most 20, project row
      - extracted clamp
-     - CI a44f7f0
+     - CI afdad27
    * - level_shifter delay into 200 fF, rise / fall (ns)
      - 0.91 / 1.45
      - 1.52 / 2.13
      - 3.08 / 3.61
      - at most 5, project rows
      - extracted shifter
-     - CI a44f7f0
+     - CI afdad27
    * - level_shifter_high delay into 200 fF, rise / fall (ns)
      - 0.77 / 1.63
      - 1.19 / 2.50
      - 2.08 / 4.68
      - at most 5, project rows
      - extracted shifter
-     - CI a44f7f0
+     - CI afdad27
    * - Switch charge error Q01 + Q10 - Q00 - Q11 (fC)
-     - -0.163
-     - -0.036
-     - +0.064
+     - -0.174
+     - -0.046
+     - +0.051
      - none
      - extracted switch
-     - CI a44f7f0
+     - CI afdad27
    * - Switch charge error under mismatch, 8 seeds at each corner (fC)
-     - -0.270
+     - -0.281
      -
-     - +0.155
+     - +0.157
      - within 0.35, project row
      - extracted switch
-     - CI a44f7f0
+     - CI afdad27
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
      - 84.75
      - 85.61
      - 85.90
      - at least 82
      - model
-     - CI a44f7f0
+     - CI afdad27
    * - THD, 1 kHz at -3 dBFS (dB)
      - -94.91
      - -94.41
      - -92.89
      - at most -90, stretch goal
      - model
-     - CI a44f7f0
+     - CI afdad27
    * - Model against transistors, attenuation at 20 kHz (dB)
      - 0.0049
      - 0.0060
      - 0.0073
      - within 0.2
      - model
-     - CI a44f7f0
+     - CI afdad27
    * - Logic bench, mismatches against the reference
      -
      - 0
      -
      - 0
      - RTL
-     - CI a44f7f0
+     - CI afdad27
    * - Logic outputs unknown after reset, Icarus
      -
      - 0
      -
      - 0
      - RTL
-     - CI a44f7f0
+     - CI afdad27
    * - Setup slack of the logic, slow / fast corner, 5% derate (ns)
      -
      - 3.72 / 4.46
      -
      - at least 0
      - flow
-     - CI a44f7f0
+     - CI afdad27
    * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
      - 0.29 / 0.12
      -
      - at least 0
      - flow
-     - CI a44f7f0
+     - CI afdad27
    * - Clock-gating setup slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 88.00 / 88.33
      -
      - at least 0, project row
      - flow
-     - CI a44f7f0
+     - CI afdad27
    * - Clock-gating hold slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 0.34 / 0.15
      -
      - at least 0, project row
      - flow
-     - CI a44f7f0
+     - CI afdad27
    * - Detailed-route violations of the logic
      -
      - 0
      -
      - 0
      - flow
-     - CI a44f7f0
+     - CI afdad27
    * - Logic power at 5.6448 MHz (mW)
      -
      - 0.175
      -
      - none
      - flow estimate
-     - CI a44f7f0
+     - CI afdad27
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -719,11 +729,11 @@ logic-test``, 52 checks passed in this tree).
    * - bias reference current within 10% of its final value
      -
      - 0.16 to 0.24 us after bias_en
-     - startup bench, CI a44f7f0
+     - startup bench, CI afdad27
    * - op-amp tail currents within 10% of their final value
      -
      - 2.3 to 3.5 us after bias_en
-     - bias block bench, CI a44f7f0
+     - bias block bench, CI afdad27
    * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
      - 42 to 43
      - 7.45 to 7.61 us
@@ -734,8 +744,8 @@ logic-test``, 52 checks passed in this tree).
      - RTL, Icarus test
    * - out within 1 mV of its settled mid-scale value
      -
-     - 13.3 to 26.6 us
-     - channel bench, CI a44f7f0
+     - 16.5 to 26.6 us
+     - channel bench, CI afdad27
 
 The bias brings the op-amps' tails up over one to two microseconds, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
@@ -776,10 +786,9 @@ run's figures.
 
 .. figure:: channel_tt.png
 
-   out through wake-up and the step from mid-scale to half scale at tt, whole
-   channel with every analog block extracted and the logic as RTL, from
-   ``make channel`` on a fresh clone of commit 79141ba, whose tt figures
-   repeat those of the CI run of a44f7f0, drawn by tools/plot_channel.py.
+   out through wake-up and the step from mid-scale to half scale at tt, the
+   whole extracted macro with the logic as RTL, from the channel bench's tt
+   run in the CI run of afdad27, drawn by tools/plot_channel.py.
 
 .. figure:: model_spectrum.png
 

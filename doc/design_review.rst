@@ -241,8 +241,15 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - blocks the macro's noise row
      - The macro's noise bench drives only its pins, gives nodesets on the
        flattened names of every shifter latch and of the flop, prints both
-       states and fails unless both were reached.
-     - open: the drawn macro is not built yet (signoff/pending)
+       states and fails unless both were reached. On the flat extraction
+       the latch and flop hints alone did not hold, since gmin and source
+       stepping restart the macro from zero and lose the flop's state, so
+       the bench hints the whole running state and checks each state in the
+       operating point that its own .noise used.
+     - bench ``noise`` of signoff/macro.toml (benches/macro_noise.sp) on the
+       whole macro's merged extraction: both states reached at every corner,
+       13.87 to 19.15 uVrms, in the CI run of afdad27; a copy with the low
+       copy's flop hinted high stopped with its error and gave no figure
    * - DR-24
      - A 30 us wake-up cannot come from the first counts, since a release at
        about 23 us leaves 7 us to settle, and a channel bench that stopped
@@ -265,9 +272,14 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        at 154 us, and the code step follows the window at any clock. Each
        GDS depends only on its own script, the shared modules and the
        netlists it reads, so a fault rebuilds only what it touches. The skew
-       rows gave way to the charge-error row.
+       rows gave way to the charge-error row. The macro is extracted and
+       merged once (build/extracted/audiodac_merged.spice) and named by path
+       in signoff/audiodac.toml and signoff/macro.toml. A channel run at tt
+       on the macro, timed before every deck moved to it, took 688.8 s of
+       analysis time against 804 s on the blocks placed apart.
      - CPU time per bench and the user and wall time of ``.ci/run`` in the
-       README
+       README: 186.0 minutes of user time and 34.6 minutes of wall time in
+       the CI run of afdad27, over the budget (signoff/pending)
    * - DR-25a
      - The logic's input bridge sees the clock cross its threshold only at an
        analog time point, and a pulse clock puts none there, so the logic's

@@ -20,7 +20,7 @@ Using it on the machine:
 
 | Command | What it does |
 |---|---|
-| `make channel` | draws and extracts the analog blocks, then simulates the whole channel at tt and writes doc/channel_tt.png |
+| `make channel` | draws and extracts the analog blocks and the macro, then simulates the whole macro at tt and writes doc/channel_tt.png |
 | `make test` | builds everything, runs the Icarus and Python tests, then `signoff run` on each configuration; CI runs this through `.ci/run` |
 
 ```
@@ -129,6 +129,12 @@ the bias, the clamp and the shifters.
 |---|---|---|
 | audiodac, the whole macro | 1013 x 705 | 714,165 |
 
+![macro layout](doc/audiodac_layout.png)
+
+The picture is written by the same script after `make layout`, as
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd
+png=doc/audiodac_layout.png -r layout/audiodac.py`.
+
 `make layout` writes every GDS file under build/layout, and none is
 committed.
 
@@ -138,7 +144,8 @@ The picture is written by the same script, run from the project's root as
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd
 png=doc/filter_core_layout.png -r layout/filter_core.py`.
 
-Magic extracts the core with 16.3 pF of wiring capacitance, 1.6 pF of it on
+Magic extracts the core with 16.3 pF of wiring capacitance (the whole macro
+with 19.1 pF), 1.6 pF of the core's on
 x1 and x2 and 1.1 pF on x3, and writes one device for each finger. The
 benches simulate that netlist with the fingers of each device merged back into
 one instance (`make extracted`, tools/merge_fingers.py), which keeps every
@@ -242,36 +249,41 @@ on 2 threads.
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-a44f7f0 on 8 cores with an empty HOME, in which all three configurations end
-in SIGNOFF PASS. Every analog block is its own extracted layout with its
-fingers merged (the switch inside the merged core), the kit's logic buffers
-are schematics, the wiring between the blocks is the estimated loads of
-circuits/audiodac.sp, and the logic runs as RTL in d_cosim with its clock
-edges pinned (benches/clock.sp). The model rows are the real-number model's,
+afdad27 on 8 cores with an empty HOME, in which all four configurations end
+in SIGNOFF PASS. The channel and power-down benches simulate the whole
+macro's extraction with its fingers merged, the kit's buffers and all wiring
+between the blocks included, with the logic as RTL in d_cosim and its clock
+edges pinned (benches/clock.sp). The held benches (noise, atten, stability
+and the model's held filter) place the core, bias and clamp apart, each from
+its own merged extraction with the shifters left out, and the macro's own
+noise bench (signoff/macro.toml) places the whole macro driven at its pins. The model rows are the real-number model's,
 with its parameters from block runs at the same corner (see Model). The
 noise figure is an estimate from .noise with the switch held high and then
 low, because ngspice has no periodic noise analysis, and where the operating
 point search leaves the retiming flop in one state in both held copies the
-two figures are for that one state (see `signoff/pending`). The channel
+two figures are for that one state (see `signoff/pending`). The macro's
+noise bench reached both states at every corner, and its figures equal the
+held bench's to 0.01 uVrms. The channel
 bench's figures move by about 0.7 mV in the step and 1 mV in the pop for each
 halving of its truncation tolerance (see `signoff/pending`,
 channel_convergence).
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| In-band noise, switch held (uVrms), .noise estimate, extracted | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
-| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5005 | 0.5004 | 0.5013 | 0.5005 |
-| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5000 to 0.5017 | | | |
+| In-band noise, switch held (uVrms), .noise estimate, blocks extracted | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
+| In-band noise, both switch states (uVrms), whole extracted macro | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5011 | 0.4997 | 0.5011 | 0.5008 |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5002 to 0.5020 | | | |
 | Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.18 | | | |
 | Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.8 | 81.0 | 76.1 | 80.5 |
-| Wake-up to within 1 mV (us) | at most 50 | 24.5 | 13.3 | 26.6 | 21.0 |
-| Wake-up pop (mV) | at most 20 | 4.9 | 3.9 | 4.9 | 4.3 |
-| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.8 to 6.7 | | | |
+| Wake-up to within 1 mV (us) | at most 50 | 25.6 | 16.5 | 26.6 | 23.4 |
+| Wake-up pop (mV) | at most 20 | 4.1 | 5.0 | 4.7 | 3.9 |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.6 to 5.8 | | | |
 | Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.018 / 0.017 | 0.062 / 0.061 | 0.018 / 0.017 |
 | Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.8 / 71.1 / 78.4 | 112.1 / 73.8 / 80.1 | 112.6 / 68.4 / 75.1 | 115.1 / 71.0 / 84.3 |
 | Bias start-up, reference current within 10 % (us) | at most 10 | 0.21 | 0.24 | 0.16 | 0.20 |
-| Switch charge error, extracted switch, model bench (fC) | | -0.036 | +0.064 | -0.040 | -0.163 |
-| Switch charge error, 8 seeds at each corner (fC), project row | within 0.35 | -0.151 to +0.046 | -0.107 to +0.155 | -0.144 to +0.016 | -0.270 to -0.097 |
+| Switch charge error, extracted switch, model bench (fC) | | -0.046 | +0.051 | -0.062 | -0.174 |
+| Switch charge error, 8 seeds at each corner (fC), drawn tracks of 7.15 Ohm, project row | within 0.35 | -0.167 to +0.035 | -0.112 to +0.157 | -0.161 to -0.001 | -0.281 to -0.108 |
 | SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 85.61 | 84.75 | 85.85 | 85.90 |
 | THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -94.41 | -92.89 | -94.52 | -94.91 |
 | Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0060 | 0.0070 | 0.0049 | 0.0073 |
@@ -298,8 +310,8 @@ project's own:
 | Design target | Target | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
 | SNDR (dB), model | at least 84 | 85.61 | 84.75 | 85.85 | 85.90 |
-| Wake-up (us) | at most 30 | 24.5 | 13.3 | 26.6 | 21.0 |
-| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 7.42 | | | |
+| Wake-up (us) | at most 30 | 25.6 | 16.5 | 26.6 | 23.4 |
+| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 6.69 | | | |
 | Bias start-up, reference current (us) | at most 5 | 0.21 | 0.24 | 0.16 | 0.20 |
 | Bias start-up, OA1's tail current (us), extracted bias | at most 5 | 2.79 | 3.25 | 2.30 | 3.48 |
 
@@ -369,7 +381,7 @@ level_shifter_high.
 | `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests and the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 | `make layout` | draws every block's GDS under build/layout |
 | `make extracted` | extracts the drawn core and blocks with Magic through `signoff extract` and merges their fingers into build/extracted/CELL_merged.spice |
-| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, every analog block as transistors from its extraction) and writes `doc/channel_tt.png` |
+| `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, the macro as transistors from its extraction) and writes `doc/channel_tt.png` |
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
 | `make logic-test` | the Icarus tests alone |
@@ -387,55 +399,60 @@ matplotlib for the plots. The IHP SG13G2 kit is read from
 
 ![out through wake-up and the step](doc/channel_tt.png)
 
-The plot is from `make channel` on a fresh clone of commit 79141ba with an
-empty HOME (800 s of wall time, 793 s of user time, the channel run alone on
-the machine), whose tt figures repeat those of the CI run named under
-Results, drawn by tools/plot_channel.py.
+The plot is the channel bench's tt run in the CI run named under Results
+(the whole extracted macro), drawn by tools/plot_channel.py, the drawing that
+`make channel` makes. `make channel` on a fresh clone of commit afdad27 with
+an empty HOME, the channel run alone on the machine, passed in 948 s of wall
+time (941 s of user time, the layouts and extractions included) with the
+same tt figures as the CI run.
 
 ## Run times
 
-CPU time of every bench in the CI run of a44f7f0 named under Results, summed
+CPU time of every bench in the CI run of afdad27 named under Results, summed
 over its runs by `python3 tools/run_times.py build/signoff`. Each deck prints
 ngspice's analysis time (`rusage time` at the end of its control section) and
 each command bench its own CPU time with that of its children (cpu_s). The
 channel's eight mismatch runs and four corners ran eight at a time beside the
-other benches, so each of its runs took about 830 s.
+other benches, so each of its runs took about 660 s.
 
 | Configuration | Fault | Bench | Runs | CPU s | CPU min |
 |---|---|---|---|---|---|
-| audiodac | | channel | 12 | 9966 | 166.1 |
-| audiodac | | charge | 32 | 737 | 12.3 |
-| audiodac | | model | 4 | 367 | 6.1 |
-| audiodac | | pd | 4 | 357 | 5.9 |
-| audiodac | | flow | 1 | 344 | 5.7 |
-| audiodac | switch_driver | model | 4 | 343 | 5.7 |
-| audiodac | | noise | 4 | 172 | 2.9 |
-| filter_core | | noise | 4 | 169 | 2.8 |
-| audiodac | | stability | 4 | 122 | 2.0 |
-| audiodac | miller_cap | stability | 4 | 116 | 1.9 |
-| audiodac | | atten | 4 | 59 | 1.0 |
-| blocks | | bias | 4 | 38 | 0.6 |
-| blocks | shifter_stubs | level_shifter | 4 | 14 | 0.2 |
-| blocks | | level_shifter | 4 | 13 | 0.2 |
-| audiodac | | startup | 4 | 12 | 0.2 |
+| audiodac | | channel | 12 | 7958 | 132.6 |
+| audiodac | | charge | 32 | 701 | 11.7 |
+| audiodac | switch_driver | model | 4 | 375 | 6.3 |
+| audiodac | | pd | 4 | 334 | 5.6 |
+| audiodac | | flow | 1 | 333 | 5.5 |
+| audiodac | | model | 4 | 307 | 5.1 |
+| filter_core | | noise | 4 | 160 | 2.7 |
+| audiodac | miller_cap | stability | 4 | 136 | 2.3 |
+| audiodac | | stability | 4 | 113 | 1.9 |
+| audiodac | | noise | 4 | 108 | 1.8 |
+| audiodac | | atten | 4 | 51 | 0.8 |
+| blocks | | bias | 4 | 30 | 0.5 |
+| macro | | noise | 4 | 15 | 0.2 |
+| audiodac | | startup | 4 | 13 | 0.2 |
+| blocks | shifter_stubs | level_shifter | 4 | 13 | 0.2 |
+| blocks | | level_shifter | 4 | 11 | 0.2 |
 | blocks | | clamp | 4 | 10 | 0.2 |
-| audiodac | | logic | 1 | 7 | 0.1 |
-| audiodac | comb_sign | logic | 1 | 6 | 0.1 |
+| audiodac | comb_sign | logic | 1 | 7 | 0.1 |
+| audiodac | | logic | 1 | 4 | 0.1 |
 
-The benches took 214.2 CPU minutes in all. The whole run, `.ci/run` on a
-clean clone of a44f7f0 with an empty HOME on 8 cores and nothing else
-running, took 2228 s (37.1 minutes) of wall time and 218.0 minutes of user
+The benches took 178.0 CPU minutes in all. The whole run, `.ci/run` on a
+clean clone of afdad27 with an empty HOME on 8 cores and nothing else
+running, took 2078 s (34.6 minutes) of wall time and 186.0 minutes of user
 time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
 and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). On a
-2-core machine the same user time is about 110 minutes of wall time, under
-the 120 minute cut-off with little room; the channel runs would run two at a
-time there, with less contention, so each may take less CPU time than here.
-Against the earlier runs the stability bench fell from 134 to about 30 s a
-run (one copy of the filter, one operating point) and the power-down deck by
-a sixth (no 10 ns step limit), while the channel bench grew: its clock's
-pinned edges add about 15 % of time points, and the truncation tolerance of
-7 that it now needs adds about 40 % (doc/design_failures.rst, Channel run
-stopped by the time step). A channel run at tt took 127,406 time points
+2-core machine the same user time is about 95 minutes of wall time, under
+the 120 minute cut-off. The macro's own configuration (DRC, LVS, extraction,
+LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
+and its extraction in the build about half a minute. The channel bench fell
+from 166.1 to 132.6 CPU minutes when it moved from the blocks placed apart
+with estimated wire loads to the whole macro's extraction: before every deck
+moved, one channel run at tt on the first drawing of the macro took 688.8 s
+of analysis time beside other runs, against 804 s for the blocks placed
+apart in a like run (doc/design_failures.rst, Channel run stopped by the time
+step), with the step within 0.6 mV and the pop within 0.8 mV of that run.
+Before the macro, a channel run at tt took 127,406 time points
 (102,825 accepted, 24,447 rejected) and 497,007 Newton iterations at 7,
 against 93,161 points and 396,648 iterations at 14, with `rusage all` on a
 copy of the deck.
