@@ -12,7 +12,7 @@ import pya
 
 sys.path[:0] = [os.path.join(os.getcwd(), "layout"), os.path.join(os.getcwd(), "tools")]
 import netlist  # noqa: E402
-from primitives import Drawing, LAYERS, METALS, VIAS, new_layout, picture  # noqa: E402
+from primitives import Drawing, LAYERS, METALS, new_layout, picture  # noqa: E402
 from blocks import ring  # noqa: E402
 
 OUT = globals().get("out", "build/layout/audiodac.gds")
@@ -220,15 +220,8 @@ def reference_tracks(top, west, straps):
             return axis + sign * (v - axis)
         for x0, y0, x1, y1 in (wide, narrow):
             box(top, "Metal4", x0, y(y0), x1, y(y1))
-        s0, s1 = straps[n][1], straps[n][3]
-        stack(top, xs0, s0, xs1, s1, "Metal2", "Metal4")
-        ohms = SHEET["Metal4"] * squares
-        for k, cut in ((1, "Via2"), (2, "Via3")):
-            _, size, pitch, below, above = VIAS[k]
-            inset = max(below, above)
-            nx = max(1, int((xs1 - xs0 - 2 * inset - size) / pitch) + 1)
-            ny = max(1, int((s1 - s0 - 2 * inset - size) / pitch) + 1)
-            ohms += CUT[cut] / (nx * ny)
+        cuts = stack(top, xs0, straps[n][1], xs1, straps[n][3], "Metal2", "Metal4")
+        ohms = SHEET["Metal4"] * squares + sum(CUT[via] / count for via, count in zip(("Via2", "Via3"), cuts))
         ya, yb = sorted((y(wide[1]), y(wide[3])))
         result[n] = ((west, ya, west + 1.0, yb), ohms)
     return result
@@ -348,24 +341,24 @@ def draw():
     for k, port in enumerate(("vcm", "out")):
         _, x, _ = clamp.labels[port][0]
         assert columns[k].left < x < columns[k].right, ("clamp column order", port)
+    ybottom = clamp.bbox().bottom
     for k, b in enumerate(columns):
         n = names[k % 2]
         bx0, _, bx1, _ = clamp.box(b)
-        ybottom = clamp.bbox().bottom
         y0t, y1t = channel[n][1], channel[n][3]
-        carry(n, bx0)
         wires.add(n, "Metal3", bx0, y0t, bx1, ybottom)
         via_array(top, "Via2", 0.19, 0.48, bx0 + 0.05, y0t + 0.05, bx1 - 0.05, y1t - 0.05)
+    for k, n in enumerate(names):
+        carry(n, min(clamp.box(b)[0] for b in columns[k::2]))
     # clamp supplies: its avdd track and vss rail carried west, then down to the channel's
-    yc = {}
     for k, n in enumerate(("avdd", "vss")):
         x0, y0, x1, y1 = clamp.under(n, "Metal2")
         xs = clamp.bbox().left - 3.0 - 2.0 * k
         box(top, "Metal2", xs - 0.3, y0, x0 + 0.5, y1)
-        yc[n] = (channel[n][1] + channel[n][3]) / 2
-        wires.path(n, [(xs, (y0 + y1) / 2), (xs, yc[n])])
-        wires.turn(n, xs, (y0 + y1) / 2)
-        wires.turn(n, xs, yc[n])
+        ys = ((y0 + y1) / 2, (channel[n][1] + channel[n][3]) / 2)
+        wires.run(n, "Metal3", xs, ys[0], xs, ys[1])
+        for y in ys:
+            wires.turn(n, xs, y)
 
     # the channel's supplies out to both rings, the bias's rails west to them
     for n in ("avdd", "vss"):

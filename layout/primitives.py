@@ -86,7 +86,7 @@ class Drawing:
             raise ValueError(f"track from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
 
     def via_array(self, cell, via, size, pitch, x0, y0, x1, y1):
-        """Square cuts of one size on a pitch, centred in the box."""
+        """Square cuts of one size on a pitch, centred in the box; returns how many."""
         nx = max(1, int((x1 - x0 - size) / pitch) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch) + 1)
         cx, cy = self.snap((x0 + x1) / 2), self.snap((y0 + y1) / 2)
@@ -95,17 +95,21 @@ class Drawing:
                 x = cx + (i - (nx - 1) / 2) * pitch
                 y = cy + (j - (ny - 1) / 2) * pitch
                 self.box(cell, via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return nx * ny
 
     def stack(self, cell, x0, y0, x1, y1, low, high):
-        """Metal on every level from low to high over the box, with cuts between."""
+        """Metal on every level from low to high over the box, with cuts between; returns
+        the number of cuts at each level, bottom up."""
         a, b = METALS.index(low), METALS.index(high)
         for k in range(a, b + 1):
             grow = 0.0 if METALS[k] != "TopMetal1" else max(0.0, (1.84 - min(x1 - x0, y1 - y0)) / 2)
             self.box(cell, METALS[k], x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        cuts = []
         for k in range(a, b):
             via, size, pitch, below, above = VIAS[k]
             inset = max(below, above) if METALS[k + 1] != "TopMetal1" else 0.45
-            self.via_array(cell, via, size, pitch, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+            cuts.append(self.via_array(cell, via, size, pitch, x0 + inset, y0 + inset, x1 - inset, y1 - inset))
+        return cuts
 
 
 def picture(gds, png, generator, width=1200):
