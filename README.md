@@ -441,7 +441,11 @@ The benches took 178.0 CPU minutes in all. The whole run, `.ci/run` on a
 clean clone of afdad27 with an empty HOME on 8 cores and nothing else
 running, took 2078 s (34.6 minutes) of wall time and 186.0 minutes of user
 time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
-and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). On a
+and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). A second
+clean-clone run on 0ce9952, with the same macro geometry, extraction and
+figures, took 210.6 minutes of user time and 36.9 minutes of wall time (the
+channel runs 157.4 CPU minutes), so one netlist's CPU time varies by about an
+eighth between runs on this machine. On a
 2-core machine the same user time is about 95 minutes of wall time, under
 the 120 minute cut-off. The macro's own configuration (DRC, LVS, extraction,
 LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
