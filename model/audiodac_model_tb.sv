@@ -18,6 +18,10 @@ module audiodac_model_tb;
     logic enable = 1'b0;
     logic signed [15:0] sample = 16'sd0;
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
+    // volume, mute and test tone held off
+    logic [6:0] volume = 7'd0;
+    logic mute = 1'b0;
+    logic test_tone = 1'b0;
 
     real switch_level, noise, filter_level, out, out_mean;
     real sine_level;

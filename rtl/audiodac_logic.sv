@@ -5,6 +5,9 @@ module audiodac_logic (
     input  logic        rst_n,
     input  logic        enable,
     input  logic [15:0] sample,
+    input  logic [6:0]  volume,
+    input  logic        mute,
+    input  logic        test_tone,
     output logic        sample_load,
     output logic        data,
     output logic        dac_clk,
@@ -16,6 +19,9 @@ module audiodac_logic (
 
     logic clear_n;
     logic active;
+    logic signed [15:0] tone;
+    logic signed [15:0] source;
+    logic signed [15:0] scaled;
     logic signed [15:0] interpolated;
     logic modulator_bit;
 
@@ -31,11 +37,34 @@ module audiodac_logic (
         .clamp    (clamp)
     );
 
+    // test tone in place of the sample
+    audiodac_tone test_tone_table (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .run    (active & test_tone),
+        .strobe (sample_load),
+        .tone   (tone)
+    );
+
+    assign source = test_tone ? tone : sample;
+
+    // volume and mute at the comb input
+    audiodac_volume volume_control (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .run    (active),
+        .strobe (sample_load),
+        .volume (volume),
+        .mute   (mute),
+        .sample (source),
+        .scaled (scaled)
+    );
+
     audiodac_cic cic (
         .clk         (clk),
         .rst_n       (rst_n),
         .run         (active),
-        .sample      (sample),
+        .sample      (scaled),
         .sample_load (sample_load),
         .out         (interpolated)
     );

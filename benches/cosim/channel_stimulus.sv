@@ -13,6 +13,10 @@ module channel_stimulus #(
     logic [15:0] sample = 16'sd0;
     logic stepped = 1'b0;
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
+    // volume, mute and test tone held off
+    logic [6:0] volume = 7'd0;
+    logic mute = 1'b0;
+    logic test_tone = 1'b0;
     longint step_time_ns;
 
     // tone mode, by plusargs, with the model's own tone samples

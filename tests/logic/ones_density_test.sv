@@ -11,6 +11,10 @@ module ones_density_test;
     logic enable;
     logic [15:0] sample;
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
+    // volume, mute and test tone held off
+    logic [6:0] volume = 7'd0;
+    logic mute = 1'b0;
+    logic test_tone = 1'b0;
 
     audiodac_logic dut (.*);
 

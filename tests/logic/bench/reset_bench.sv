@@ -10,6 +10,9 @@ module reset_bench;
     logic rst_n;
     logic enable;
     logic [15:0] sample = 16'sd16384;
+    logic [6:0] volume = 7'd0;
+    logic mute = 1'b0;
+    logic test_tone = 1'b0;
     logic sample_load, data, dac_clk, sw_en, bias_en, drive_en, clamp;
 
     audiodac_logic dut (.*);
