@@ -18,7 +18,7 @@ KIT_MODELS  := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 # not simulate, so these builds show their messages without those lines.
 KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
 
-.PHONY: all rtl layout extracted crossings logic-test model-test model-long flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test tone
+.PHONY: all rtl layout extracted crossings logic-test model-test model-long charge-48k flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test tone
 
 all: rtl layout extracted
 
@@ -79,6 +79,10 @@ build/layout/level_shifter_high.gds: layout/level_shifter.py layout/blocks.py la
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)
 
+# volume coefficients, generated and committed
+rtl/audiodac_gain_table.sv: tools/gain_table.py
+	$(PYTHON) $< $@
+
 $(COSIM): model/audiodac_model_pkg.sv $(RTL) benches/cosim/channel_stimulus.sv $(KIT_MODELS)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s channel_stimulus -o $@ $(filter %.sv,$^) $(addprefix -l ,$(KIT_MODELS)) \
@@ -118,6 +122,14 @@ model-long: layout extracted python-plot python-test
 	$(SIGNOFF) sim signoff/audiodac.toml model --corner $(MODEL_CORNER) --samples 0
 	$(PYTHON) model/sweep.py $(MODEL_RUN)/parameters.json --corner $(MODEL_CORNER) --work build/model_long \
 	  --table doc/model_long_run.rst --spectrum-png doc/model_spectrum.png --levels-png doc/model_levels.png
+
+# switch charges at 6.144 MHz as model_modes derives them from the charge deck, against
+# the same deck run at 6.144 MHz at each corner, outside CI
+CHARGE_RUNS ?= build/charge_48k
+charge-48k: layout extracted python-test
+	$(SIGNOFF) sim signoff/audiodac.toml charge --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 \
+	  --at period=177.154n,162.76n --out $(CHARGE_RUNS)/run
+	$(PYTHON) model/charge_48k.py $(CHARGE_RUNS)/run/spec/charge $(CHARGE_RUNS)/charge_48k.rst
 
 # datasheet curves, outside CI
 DATASHEET_RUNS ?= build/datasheet

@@ -14,6 +14,9 @@ alter @v.xhigh.xboard.xrefs.vvrefp[acmag] = 1
 ac lin 1 5.6448meg 5.6448meg
 let sw_to_out_db = db(v(xhigh.xcore.sw)) - db(v(out))
 print sw_to_out_db
+ac lin 1 6.144meg 6.144meg
+let sw_to_out_48k_db = db(v(xhigh.xcore.sw)) - db(v(out))
+print sw_to_out_48k_db
 ac lin 1 20k 20k
 let atten20k_db = db(v(xhigh.xcore.sw)) - db(v(out))
 print atten20k_db

@@ -19,7 +19,8 @@ COUNT_LINES = {
 DETAIL_LINES = {
     "failures": re.compile(r"mismatch ([a-z0-9_]+) at \d+\.\d{3} ns: \S.* got \S+ expected \S+"),
     "unknown_outputs": re.compile(
-        r"unknown ([a-z0-9_]+) at \d+\.\d{3} ns: sample_load data dac_clk sw_en bias_en drive_en clamp = [01xz]{7}"),
+        r"unknown ([a-z0-9_]+) at \d+\.\d{3} ns: sample_load data dac_clk sw_en bias_en drive_en clamp = [01xz]{7}"
+        r" gain started samples phase scaled = [01xz]{33}"),
 }
 
 # top module, its own sources, and the figure that its log ends with

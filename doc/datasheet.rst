@@ -238,6 +238,21 @@ Every port is in the dvdd domain and every flip-flop is clocked by clk.
      - 1.2 V logic
      - two's complement sample, taken at the clk edge that ends the
        sample_load cycle
+   * - volume[6:0]
+     - input
+     - 1.2 V logic
+     - attenuation in 0.5 dB steps, 0 is 0 dB and 127 is -63.5 dB
+       (Volume, mute and test tone)
+   * - mute
+     - input
+     - 1.2 V logic
+     - high ramps the gain to zero and holds it there, low ramps it back
+       to volume
+   * - test_tone
+     - input
+     - 1.2 V logic
+     - high replaces sample with an internal sine of 44 samples a period
+       (1002.3 Hz at 44.1 kHz) at -5.997 dBFS
    * - sample_load
      - output
      - 1.2 V logic
@@ -871,3 +886,61 @@ at zero, so a host should present mid-scale until the clamp has released and
 the output has settled. The CIC completes a code step 256 clocks (45 us)
 after the sample that carries it is taken (Icarus test cic_step_test), and the
 filter's own settling follows.
+
+Volume, mute and test tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain is applied to each sample at the CIC's input, in the logic alone, so
+the macro and its figures do not depend on it. A gain register holds a setting
+from 0 to 128. Settings 0 to 127 select the unsigned 19-bit coefficient
+round(2^18 x 10^(-k/40)), and 128 is zero. The product of the sample and the
+coefficient is rounded to nearest at bit 18 (ties upwards), so 0 dB passes
+every sample unchanged and a small volume adds no DC. The coefficients are
+written by tools/gain_table.py into rtl/audiodac_gain_table.sv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Property
+     - Value
+   * - Range
+     - 0 dB to -63.5 dB in 128 steps of 0.5 dB, then zero under mute
+   * - Step accuracy
+     - each step within 0.031 dB of 0.5 dB
+   * - Level accuracy
+     - each setting within 0.02 dB of -k/2 dB
+   * - Ramp rate
+     - one step every four samples (90.7 us at 44.1 kHz), the whole range in
+       128 steps, 11.6 ms
+   * - Ramp start
+     - from rest, the first step at the next sample taken after volume or
+       mute changes
+   * - Mute
+     - the gain ramps to -63.5 dB and then to zero, and holds there
+   * - Unmute
+     - the gain ramps from zero back to volume
+   * - Latency
+     - none added, the product feeds the comb that takes the sample
+
+The register moves toward its target (volume, or 128 with mute high) by one
+step every four samples, and a change of volume or mute while it ramps only
+moves the target. While the channel is in power-down or waking and until the
+first sample after wake-up is taken, the register loads its target directly,
+so a channel enabled at any volume or with mute high starts at that gain with
+no fade. For a DC input of 16384 the muted product never grows, each change is
+at most 5.6 % of the previous value plus 1 LSB, the last step to zero is 11
+LSB and zero is reached 510 samples after mute rises (logic bench case
+mute_dc_product). volume, mute and test_tone are sampled by clk like sample,
+and may change at any clock.
+
+test_tone replaces sample with a sine of 44 samples a period,
+round(16427.6 sin(2 pi (n + 1/2) / 44)), held as a quarter-period table. Its
+level is -5.997 dBFS and its worst harmonic in the table lies at -104.0 dBc
+(tests/tools/test_logic_tables.py). The tone starts at n = 0 with the first
+sample taken after test_tone rises, and the volume and mute act on it as on
+any sample. The logic bench checks every coefficient, the ramps in both
+directions, volume and mute changed while ramping, enable dropped while
+ramping, the gain of the first sample taken, 0 dB transparency, the mute
+product and the tone, bit for bit against its reference.
+

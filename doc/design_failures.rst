@@ -746,3 +746,13 @@ met the channel's tracks. Every height of the macro is now taken from the
 core's channel and its outline (the lowest track's lower edge, the core's
 top and bottom), which drew the same GDS and LEF for the core as drawn (XOR
 identical) and a macro that matches its schematic in the fault's copy.
+
+Mute reached zero one sample late
+---------------------------------
+The first volume register counted every four samples with a free-running
+count, so a ramp from rest took its first step one to four samples after
+volume or mute changed. Muted from 0 dB, a DC input of 16384 reached zero on
+the 513th sample after mute rose in the logic bench (case mute_dc_product),
+against the 512 of the plan. The count now waits at its last value while the
+gain rests, so the first step comes at the next sample, and zero is reached
+on the 510th.

@@ -8,7 +8,9 @@ drawn core, the model and the CI budget against the first landing, and a
 fourth (DR-21 to DR-25) from a review of the margins beyond the rows, the
 whole macro and the CI budget against the second. DR-25a came from the
 review of the margins work, which ran the channel bench with the clock that
-the tone bench uses. Each case below held for the plan. The table gives the
+the tone bench uses. A fifth set (DR-31 to DR-35) came from the plan of the
+logic modes (volume, mute, 48 kHz and the test tone). Each case below held for
+the plan. The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures named in the last column are printed by the
 benches under ``benches/``, the model bench under ``model/``, the flow under
@@ -293,6 +295,61 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - channel bench at the four corners with both clocks (doc/design_failures.rst,
        Logic clock edges in the channel bench); ``t_wake_us`` at ff_cold in the
        CI run named in the README
+   * - DR-31
+     - A gain register that only ramps has no reset value that works. From
+       zero, the channel's code step is taken 96 clocks after the step at a
+       gain still zero, so the step rows read 0.3 mV against 0.5 V and the
+       model records mostly the fade-in. From 0 dB, a host holding volume 127
+       gets full level for 11.5 ms.
+     - fails locked rows (step, sndr)
+     - The register loads its target directly while the CIC is held and
+       until the first sample after run is taken, and ramps only after
+       that.
+     - logic bench cases enable_at_volume_127, enable_with_mute,
+       volume_set_in_wake and enable_dropped_while_ramping; the channel's
+       step rows and the model's sndr row with volume tied to 0
+   * - DR-32
+     - A 16-bit coefficient cannot meet 0.5 +- 0.05 dB steps below -52 dB
+       (13 steps miss, the worst by 0.224 dB), and a signed one cannot hold
+       unity. 32767/32768 at 0 dB gives -94.7 dB of THD on the sndr tone,
+       about -90.7 dB in the model at ss_hot against the -90 dB stretch row.
+     - thins THD, false claim
+     - The coefficient is unsigned, 19 bits, with unity exactly 2^18, and the
+       product is rounded to nearest at bit 18. 0 dB is exact, every step is
+       within 0.031 dB of 0.5 dB and every level within 0.02 dB of its
+       setting.
+     - tests/tools/test_logic_tables.py against 10^(-k/40); logic bench cases
+       volume_table and zero_db_transparent
+   * - DR-33
+     - The test tone rounded from an amplitude of 16384 has its 17th harmonic
+       at -97.6 dBc and -93 dB of THD, near the channel's own, so a
+       production THD test would read the table.
+     - test tone unfit for its use
+     - Half-sample phase and an amplitude of 16427.6, which gives
+       -5.997 dBFS with the worst harmonic at -104.0 dBc.
+     - logic bench case test_tone, bit for bit; the table's harmonics in
+       tests/tools/test_logic_tables.py
+   * - DR-34
+     - The model's mute check (no output step larger than the envelope's)
+       fails a correct design. The 1 kHz tone itself moves 100.8 mV between
+       samples against an envelope step of 39.6 mV, and the last step to
+       zero removes the whole remaining level.
+     - check cannot be measured as written
+     - A bit-exact logic bench check of the product for a DC input of 16384
+       takes its place: never growing, each change at most 5.6 % of the
+       previous value plus 1 LSB, the last at most 22 LSB, zero within 512
+       samples. The model has no mute run.
+     - logic bench case mute_dc_product
+   * - DR-35
+     - The new model runs add about 8.6 CPU minutes to a CI already at 158,
+       with a 6.144 MHz charge deck at every corner and the planted switch
+       fault rerunning everything in the model bench.
+     - CI over budget
+     - The 6.144 MHz charges come from the corner's own 5.6448 MHz deck with
+       the held parts scaled by the period, and the 48 kHz and volume runs
+       form a model bench of their own (model_modes) that the fault does not
+       rerun.
+     - CPU time per bench and the user time of ``.ci/run`` in the README
 
 Limits of the drawn blocks' rows
 --------------------------------

@@ -14,9 +14,17 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
+# synthesis for area
+# The datapath has over 100 ns of slack at 6.144 MHz, and the volume multiplier
+# more than doubled the cell count, so abc maps for area.
+export ABC_AREA = 1
+
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The detailed router took 1110 CPU seconds at 40 % utilisation and 0.60
+# density with the multiplier and the default mapping, and 360 with the area
+# mapping at these settings.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.40
 
 # the platform's tracks miss the cell grid
 export MAKE_TRACKS   = $(DESIGN_DIR)/make_tracks.tcl

@@ -1,11 +1,11 @@
 current_design audiodac_logic
 
-# 5.6448 MHz
-set clk_period 177.154
+# 6.144 MHz, which covers 44.1 kHz at 5.6448 MHz too
+set clk_period 162.76
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # host inputs, launched by the same clock
-set host_inputs [get_ports {sample[*] enable rst_n}]
+set host_inputs [get_ports {sample[*] volume[*] mute test_tone enable rst_n}]
 set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $host_inputs
 set_input_delay -min 0.0 -clock clk $host_inputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $host_inputs
@@ -24,7 +24,7 @@ set_output_delay -min 0.0 -clock clk $enables
 # dac_switch retimes data on the falling edge of dac_clk, half a period after
 # the rising clk edge that launches data. Both outputs must leave within 5 ns
 # of clk at the port, so their skew stays under 5 ns and data is stable for at
-# least 83 ns either side of that falling edge before the shifters' own skew.
+# least 76 ns either side of that falling edge at 6.144 MHz before the shifters' own skew.
 set_output_delay 0.0 -clock clk [get_ports {data dac_clk}]
 set_max_delay 5.0 -to [get_ports {data dac_clk}]
 set_min_delay 0.0 -to [get_ports {data dac_clk}]

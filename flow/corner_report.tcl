@@ -22,3 +22,17 @@ foreach corner $::env(CORNERS) {
         -to [get_ports {data dac_clk}] -endpoint_path_count 2 -group_path_count 4 \
         -format full_clock_expanded >> $skew_report
 }
+
+# sample port through the volume multiplier and the combs to the first integrator
+set sample_report $::env(REPORTS_DIR)/6_sample_path_slack.rpt
+set report_file [open $sample_report w]
+close $report_file
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set report_file [open $sample_report a]
+        puts $report_file "corner $corner $check"
+        close $report_file
+        report_checks -path_delay $delay -corner $corner -from [get_ports {sample[*]}] \
+            -to [get_pins cic.integrator1*/D] -group_path_count 1 -format end >> $sample_report
+    }
+}

@@ -5,8 +5,15 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
 
 # vectorless activity
-# a new sample every 128 clocks with half its bits changing, enable and rst_n static
+# a new sample every 128 clocks with half its bits changing, the controls static
 set_power_activity -input_ports [get_ports {sample[*]}] -activity [expr {0.5 / 128}]
-set_power_activity -input_ports [get_ports {enable rst_n}] -activity 0.0
+set_power_activity -input_ports [get_ports {enable rst_n volume[*] mute test_tone}] -activity 0.0
+
+# The gain register moves only while a ramp runs and the tone's phase only in
+# test, so both are held still here, as in normal use. Left to the default
+# activity they would toggle the multiplier's whole array every clock.
+set_power_activity -pins [get_pins {volume_control.gain*/Q volume_control.samples*/Q volume_control.started*/Q}] \
+    -activity 0.0
+set_power_activity -pins [get_pins test_tone_table.phase*/Q] -activity 0.0
 
 report_power > $::env(REPORTS_DIR)/6_power_typ.rpt

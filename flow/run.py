@@ -225,6 +225,7 @@ def main():
 
     corner_report = read_report(reports / "6_corner_slack.rpt")
     slacks = parse_corner_slacks(corner_report)
+    sample_slacks = parse_corner_slacks(read_report(reports / "6_sample_path_slack.rpt"))
     gate_slacks = parse_clock_gate_slacks(corner_report)
     violations = parse_drc_count(read_report(reports / "5_route_drc.rpt"),
                                  read_report(logs / "5_2_route.log"))
@@ -235,6 +236,7 @@ def main():
         print(f"hold_slack_{corner}_ns = {slacks[(corner, 'hold')]:.3f}")
         print(f"clock_gate_setup_{corner}_ns = {gate_slacks[(corner, 'setup')]:.3f}")
         print(f"clock_gate_hold_{corner}_ns = {gate_slacks[(corner, 'hold')]:.3f}")
+        print(f"sample_path_setup_{corner}_ns = {sample_slacks[(corner, 'setup')]:.3f}")
     print(f"route_violations = {violations}")
     print(f"power_typ_uw = {power:.3g}")
     print(f"cpu_s = {cpu_time.seconds():.1f}")

@@ -229,17 +229,20 @@ def run_model(folder, parameters, mode, extra, record, name=None):
     return values, result.stdout
 
 
-def main():
+def signoff_run():
+    """The run folder and the corner's header and netlist that signoff gives a command bench."""
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run the bench through signoff") from None
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    cells = [header, netlist]
+    return folder, [header, netlist]
 
-    # block runs
+
+def block_runs(folder, cells):
+    """Figures of the passive units, the op-amps, the drawn switch and the held channel."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     units = run_deck(folder, "units", cells, ["r_unit_ohm", "c_unit_pf", "c_lead_pf"])
     opamp = run_deck(folder, "opamp_open_loop", cells + [ROOT / "circuits/opamp.sp"],
                      [f"oa{k}_{name}" for k in (1, 2)
@@ -251,16 +254,24 @@ def main():
                       source=ROOT / "benches" / "charge.sp")
     held = run_deck(folder, "held_filter", cells + [ROOT / "benches/held_channel.sp"],
                     ["out_v", "atten20k_db", "inband_uvrms"])
-
     if abs(switch["measured_period_ns"] * 1e-9 / PERIOD - 1) > 1e-3:
         raise BenchError(f"switch deck clock period {switch['measured_period_ns']} ns")
-    # The deck prints the charges to six digits, 0.01 fC, and its charge error
-    # from the unrounded charges, so the model sets the error from the latter.
-    measured = measured_charges(switch)
-    used = error_used(switch["charge_error_fc"] * 1e-15)
-    charges = switch_charges(measured, used)
+    return {"units": units, "opamp": opamp, "switch": switch, "held": held}
 
-    parameters = {"period": PERIOD}
+
+def corner_charges(switch):
+    """Charges per pair of bits with the charge error that the model takes at the corner.
+
+    The deck prints the charges to six digits, 0.01 fC, and its charge error
+    from the unrounded charges, so the model sets the error from the latter.
+    """
+    return switch_charges(measured_charges(switch), error_used(switch["charge_error_fc"] * 1e-15))
+
+
+def model_parameters(blocks, charges, clock_hz):
+    """Filter, op-amp and switch parameters of the model clocked at clock_hz."""
+    units, opamp = blocks["units"], blocks["opamp"]
+    parameters = {"period": 1.0 / clock_hz}
     for name, count in UNITS_IN_R.items():
         parameters[name] = count * units["r_unit_ohm"]
     parameters["c1"] = parameters["c2"] = UNITS_IN_C * units["c_unit_pf"] * 1e-12
@@ -273,14 +284,43 @@ def main():
             opamp[f"{name}_ugf_hz"], opamp[f"{name}_pole1_hz"], opamp[f"{name}_lag_deg"], name)
     for pair, charge in charges.items():
         parameters[f"charge_{pair}"] = charge
+    return parameters
 
-    # noise of the held channel, referred to the switch level
+
+def channel_noise(folder, held, parameters):
+    """White and flicker densities at the switch level, and the held channel's in-band noise in uVrms."""
     frequencies, density = read_spectrum(folder / "output_noise.txt")
     noise_uvrms = measure.integrate_noise(frequencies, density) * 1e6
     if abs(noise_uvrms / held["inband_uvrms"] - 1) > 0.02:
         raise BenchError(f"noise spectrum integrates to {noise_uvrms:.3f} uVrms, ngspice gives "
                          f"{held['inband_uvrms']:.3f}")
     white, flicker = fit_noise(frequencies, density, parameters)
+    return white, flicker, noise_uvrms
+
+
+def tone_figures(folder, parameters, clock_hz, settle, record, name=None):
+    """SNDR, THD and THD's floor of the tone at TONE_DBFS, the model clocked at clock_hz.
+
+    clock_hz must be the clock that the parameters were made for; the
+    measurement takes its bins from it.
+    """
+    tone, _ = run_model(folder, parameters, "tone",
+                        {"tone_hz": TONE_HZ, "tone_dbfs": TONE_DBFS,
+                         "record_start": settle, "record_periods": record}, record, name=name)
+    return measure.sndr_thd(tone[:, 1], clock_hz, TONE_HZ)
+
+
+def main():
+    folder, cells = signoff_run()
+
+    # block runs
+    blocks = block_runs(folder, cells)
+    switch, held, opamp = blocks["switch"], blocks["held"], blocks["opamp"]
+    charges = corner_charges(switch)
+    parameters = model_parameters(blocks, charges, CLOCK_HZ)
+
+    # noise of the held channel, referred to the switch level
+    white, flicker, noise_uvrms = channel_noise(folder, held, parameters)
     parameters["noise_white"] = white
     parameters["noise_flicker"] = flicker
     parameters["noise_seed"] = float(SEEDS["tone"])
@@ -288,10 +328,7 @@ def main():
 
     # model runs
     build_model(folder)
-    tone, _ = run_model(folder, parameters, "tone",
-                     {"tone_hz": TONE_HZ, "tone_dbfs": TONE_DBFS,
-                      "record_start": TONE_SETTLE, "record_periods": TONE_RECORD}, TONE_RECORD)
-    sndr, thd, thd_floor = measure.sndr_thd(tone[:, 1], CLOCK_HZ, TONE_HZ)
+    sndr, thd, thd_floor = tone_figures(folder, parameters, CLOCK_HZ, TONE_SETTLE, TONE_RECORD)
     quiet = {**parameters, "noise_white": 0.0, "noise_flicker": 0.0}
     sine, _ = run_model(folder, quiet, "sine",
                      {"sine_hz": SINE_HZ, "sine_volts": SINE_VOLTS,

@@ -128,3 +128,19 @@ def step_settling(times_s, values, step_time_s, window_s, tolerance):
     if last + 1 >= len(times_s):
         raise MeasurementError("the output has not settled by the end of the record")
     return change, times_s[last + 1] - step_time_s
+
+
+def fundamental_amplitude(samples, period_length):
+    """Peak amplitude of the fundamental of a record of whole periods, period_length samples each.
+
+    One DFT bin without a window, which the harmonics of a periodic signal do
+    not reach when the record holds whole periods.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("record must be a finite 1-D series")
+    if period_length < 2 or len(samples) == 0 or len(samples) % period_length:
+        raise MeasurementError(f"record of {len(samples)} samples is not whole periods of {period_length}")
+    index = np.arange(len(samples))
+    phasor = np.exp(-2j * math.pi * index / period_length)
+    return 2.0 * abs(np.dot(samples, phasor)) / len(samples)

@@ -27,21 +27,25 @@ module audiodac_volume (
     // gain register
     // It loads its target until the first sample after run is taken, so that a
     // channel starts at its volume with no fade, and ramps one step every four
-    // samples after that.
+    // samples after that. The sample count waits at its last value while the gain
+    // rests, so that a ramp takes its first step at the next sample.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             gain <= '0;
             started <= 1'b0;
-            samples <= '0;
+            samples <= '1;
         end else if (!run) begin
             gain <= target;
             started <= 1'b0;
-            samples <= '0;
+            samples <= '1;
         end else if (!started) begin
             gain <= target;
             started <= strobe;
         end else if (strobe) begin
-            samples <= samples + 1'b1;
+            if (gain == target)
+                samples <= '1;
+            else
+                samples <= samples + 1'b1;
             if (samples == 2'd3) begin
                 if (gain < target)
                     gain <= gain + 1'b1;

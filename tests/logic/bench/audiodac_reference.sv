@@ -5,6 +5,9 @@ module audiodac_reference (
     input  logic        rst_n,
     input  logic        enable,
     input  logic [15:0] sample,
+    input  logic [6:0]  volume,
+    input  logic        mute,
+    input  logic        test_tone,
     output logic        sample_load,
     output logic        data,
     output logic        dac_clk,
@@ -22,6 +25,12 @@ module audiodac_reference (
     localparam int WAKE_CLOCKS = 72;
     localparam int DRIVE_CLOCKS = 40;
     localparam int RATIO = 128;
+    localparam int UNITY = 1 << 18;
+    localparam int ZERO_GAIN = 128;
+    localparam int RAMP_SAMPLES = 4;
+    localparam int TONE_SAMPLES = 44;
+    localparam real TONE_AMPLITUDE = 16427.6;
+    localparam real PI = 3.141592653589793;
 
     typedef enum int {OFF, WAKE, RUN} sequence_t;
 
@@ -35,6 +44,12 @@ module audiodac_reference (
 
     int v1, v2;
     bit gate_open;
+
+    // volume and test tone
+    int gain;
+    bit started;
+    int ramp_count;
+    int tone_phase;
 
     // the testbench may drive the modulator's input in place of the CIC. Icarus forces
     // the whole net, so the CIC output reads the forced value too.
@@ -69,6 +84,78 @@ module audiodac_reference (
         return int'(wrap(integrator[3], 30) >>> 14);
     endfunction
 
+    // gain of a setting in 0.5 dB steps, unity at 2^18, and zero past the last
+    longint coefficients [0:ZERO_GAIN];
+    // the test tone at half-sample phase, rounded half away from zero
+    int tone_table [0:TONE_SAMPLES - 1];
+
+    initial begin
+        real value;
+        for (int setting = 0; setting < ZERO_GAIN; setting++)
+            coefficients[setting] = longint'($floor(UNITY * 10.0 ** (-setting / 40.0) + 0.5));
+        coefficients[ZERO_GAIN] = 0;
+        for (int phase = 0; phase < TONE_SAMPLES; phase++) begin
+            value = TONE_AMPLITUDE * $sin(2.0 * PI * (phase + 0.5) / TONE_SAMPLES);
+            tone_table[phase] = value >= 0 ? int'($floor(value + 0.5)) : -int'($floor(-value + 0.5));
+        end
+    end
+
+    function automatic longint coefficient(input int setting);
+        return coefficients[setting];
+    endfunction
+
+    function automatic int tone_value(input int phase);
+        return tone_table[phase];
+    endfunction
+
+    function automatic int gain_target();
+        return mute ? ZERO_GAIN : int'(volume);
+    endfunction
+
+    // the sample at the comb input, rounded to nearest at bit 18 with ties upwards
+    function automatic int product_now();
+        longint source = test_tone ? tone_value(tone_phase) : int'(signed'(sample));
+        longint product = source * coefficient(gain) + UNITY / 2;
+        return int'(product >>> 18);
+    endfunction
+
+    // rst_n leaves the gain at 0 dB
+    task automatic reset_volume();
+        gain = 0;
+        started = 0;
+        ramp_count = RAMP_SAMPLES - 1;
+        tone_phase = 0;
+    endtask
+
+    // held gain loads its target, a running one ramps after the first sample
+    task automatic clear_volume();
+        gain = gain_target();
+        started = 0;
+        ramp_count = RAMP_SAMPLES - 1;
+        tone_phase = 0;
+    endtask
+
+    task automatic clock_volume(input bit strobe);
+        if (!started) begin
+            gain = gain_target();
+            started = strobe;
+        end else if (strobe) begin
+            // a resting gain steps at the next sample after its target moves
+            int next_count = gain == gain_target() ? RAMP_SAMPLES - 1 : (ramp_count + 1) % RAMP_SAMPLES;
+            if (ramp_count == RAMP_SAMPLES - 1) begin
+                if (gain < gain_target())
+                    gain++;
+                else if (gain > gain_target())
+                    gain--;
+            end
+            ramp_count = next_count;
+        end
+        if (!test_tone)
+            tone_phase = 0;
+        else if (strobe)
+            tone_phase = (tone_phase + 1) % TONE_SAMPLES;
+    endtask
+
     task automatic clear_datapath();
         strobe_count = 0;
         for (int stage = 1; stage <= 3; stage++) begin
@@ -90,6 +177,7 @@ module audiodac_reference (
     initial begin
         saturated_clocks = 0;
         gate_open = 0;
+        reset_volume();
         clear_datapath();
         clear_sequence();
     end
@@ -97,7 +185,8 @@ module audiodac_reference (
     // one clock of the whole datapath, every new value from the old ones
     task automatic clock_datapath();
         bit running = state != OFF;
-        int sample_value = int'(signed'(sample));
+        bit strobe = strobe_count == RATIO - 1;
+        int sample_value = product_now();
         int u = force_input ? forced_input : cic_out();
         int feedback = v2 >= 0 ? FULL_SCALE : -FULL_SCALE;
         int comb [1:3];
@@ -108,10 +197,12 @@ module audiodac_reference (
 
         if (!running) begin
             clear_datapath();
+            clear_volume();
             return;
         end
 
-        if (strobe_count == RATIO - 1) begin
+        clock_volume(strobe);
+        if (strobe) begin
             comb[1] = int'(wrap(sample_value - comb_delay[1], 17));
             comb[2] = int'(wrap(comb[1] - comb_delay[2], 18));
             comb[3] = int'(wrap(comb[2] - comb_delay[3], 19));
@@ -155,6 +246,7 @@ module audiodac_reference (
         if (!rst_n) begin
             clear_datapath();
             clear_sequence();
+            reset_volume();
         end else begin
             clock_datapath();
             if (enable)
@@ -167,8 +259,10 @@ module audiodac_reference (
 
     // rst_n clears everything, enable only the sequence, both without a clock
     always @(negedge rst_n or negedge enable) begin
-        if (!rst_n)
+        if (!rst_n) begin
             clear_datapath();
+            reset_volume();
+        end
         clear_sequence();
         refresh();
     end

@@ -5,12 +5,23 @@ module logic_bench;
     localparam realtime CLOCK_PERIOD = 177.154ns;
     localparam int SAMPLE_CLOCKS = 128;
     localparam int SHOWN_PER_CASE = 5;
-    localparam int WATCHDOG_CLOCKS = 400000;
+    localparam int WATCHDOG_CLOCKS = 1500000;
 
     // fixed seeds
     localparam int SEED_RANDOM_CODES = 1;
     localparam int SEED_RANDOM_HALF_SCALE = 2;
     localparam int SEED_ENABLE_TOGGLING = 3;
+    localparam int SEED_RAMP_CODES = 4;
+    localparam int SEED_TRANSPARENT_CODES = 5;
+
+    // volume
+    localparam int ZERO_GAIN = 128;
+    localparam int RAMP_SAMPLES = 4;
+    localparam int MUTE_CODE = 16384;
+    localparam real MUTE_STEP = 0.056;
+    localparam int MUTE_LAST_STEP = 22;
+    localparam int MUTE_SAMPLES = 512;
+    localparam int TONE_SAMPLES = 44;
 
     logic clk;
     logic rst_n;
@@ -33,6 +44,9 @@ module logic_bench;
         .rst_n            (rst_n),
         .enable           (enable),
         .sample           (sample),
+        .volume           (volume),
+        .mute             (mute),
+        .test_tone        (test_tone),
         .sample_load      (expected_sample_load),
         .data             (expected_data),
         .dac_clk          (expected_dac_clk),
@@ -99,6 +113,16 @@ module logic_bench;
         compare_bit("clamp", clamp, expected_clamp);
         if (dut.interpolated !== expected_cic)
             mismatch("interpolated", $sformatf("%0d", dut.interpolated), $sformatf("%0d", expected_interpolated));
+        compare_volume();
+    endtask
+
+    // gain register and the product at the comb input
+    task automatic compare_volume();
+        logic signed [15:0] expected_scaled = 16'(reference.product_now());
+        if (dut.volume_control.gain !== 8'(reference.gain))
+            mismatch("gain", $sformatf("%0d", dut.volume_control.gain), $sformatf("%0d", reference.gain));
+        if (dut.scaled !== expected_scaled)
+            mismatch("scaled", $sformatf("%0d", dut.scaled), $sformatf("%0d", expected_scaled));
     endtask
 
     always @(posedge clk) #1 look();
@@ -238,6 +262,149 @@ module logic_bench;
             clocks($unsigned($random(seed)) % 6);
         end
     endtask
+
+    // volume, mute and test tone
+    // each sample that the combs take, with the gain it was taken at
+    task automatic next_taken(output int taken, output int taken_gain);
+        do @(posedge clk); while (expected_sample_load !== 1'b1);
+        taken = int'(dut.scaled);
+        taken_gain = int'(dut.volume_control.gain);
+        @(negedge clk);
+    endtask
+
+    task automatic samples(input int count);
+        int taken, taken_gain;
+        repeat (count) next_taken(taken, taken_gain);
+    endtask
+
+    task automatic random_samples(input int count);
+        int taken, taken_gain;
+        repeat (count) begin
+            next_taken(taken, taken_gain);
+            sample = $random(seed);
+        end
+    endtask
+
+    // every setting against the table, with the channel off so that the gain loads at once
+    task automatic volume_table(input logic signed [15:0] code);
+        for (int setting = 0; setting < 128; setting++) begin
+            @(negedge clk);
+            volume = 7'(setting);
+            sample = code;
+            clocks(2);
+            if (dut.volume_control.coefficient !== 19'(reference.coefficient(setting)))
+                mismatch($sformatf("coefficient_%0d", setting), $sformatf("%0d", dut.volume_control.coefficient),
+                         $sformatf("%0d", reference.coefficient(setting)));
+        end
+    endtask
+
+    // inputs change between clock edges
+    task automatic set_volume(input int setting, input logic muted);
+        @(negedge clk);
+        volume = 7'(setting);
+        mute = muted;
+    endtask
+
+    // a ramp moves one step at a time and takes four samples a step
+    // The gain of a sample shows a step taken at the strobe before it, and the
+    // first step comes one to four samples after the change.
+    task automatic ramp_to(input int setting, input int sample_periods, input bit reaches);
+        int taken, taken_gain, previous_gain;
+        int reached = -1;
+        int start = int'(dut.volume_control.gain);
+        int steps = setting > start ? setting - start : start - setting;
+        next_taken(taken, previous_gain);
+        volume = 7'(setting);
+        for (int period = 1; period <= sample_periods; period++) begin
+            next_taken(taken, taken_gain);
+            if (taken_gain - previous_gain > 1 || previous_gain - taken_gain > 1)
+                mismatch("ramp_step", $sformatf("%0d_to_%0d", previous_gain, taken_gain), "one_step");
+            if (taken_gain == setting && reached < 0)
+                reached = period;
+            previous_gain = taken_gain;
+        end
+        if (reaches && (reached < RAMP_SAMPLES * (steps - 1) + 2 || reached > RAMP_SAMPLES * steps + 1))
+            mismatch($sformatf("samples_to_%0d", setting), $sformatf("%0d", reached),
+                     $sformatf("%0d_to_%0d", RAMP_SAMPLES * (steps - 1) + 2, RAMP_SAMPLES * steps + 1));
+        if (!reaches && reached >= 0)
+            mismatch($sformatf("interrupted_ramp_to_%0d", setting), $sformatf("%0d", reached), "not_reached");
+    endtask
+
+    // the gain of the first sample that a channel takes after enable
+    task automatic first_gain(input int expected);
+        int taken, taken_gain;
+        drop_enable();
+        @(negedge clk) enable = 1'b1;
+        next_taken(taken, taken_gain);
+        if (taken_gain != expected)
+            mismatch("first_gain", $sformatf("%0d", taken_gain), $sformatf("%0d", expected));
+        samples(16);
+    endtask
+
+    // a volume set after enable and before the first sample still loads at once
+    task automatic gain_set_in_wake(input int setting);
+        int taken, taken_gain;
+        drop_enable();
+        set_volume(0, 1'b0);
+        @(negedge clk) enable = 1'b1;
+        wait (expected_bias_en === 1'b1);
+        clocks(50);
+        set_volume(setting, 1'b0);
+        next_taken(taken, taken_gain);
+        if (taken_gain != setting)
+            mismatch("first_gain", $sformatf("%0d", taken_gain), $sformatf("%0d", setting));
+        samples(16);
+    endtask
+
+    // a DC input muted from 0 dB, never growing, in steps of at most 0.5 dB, to zero
+    task automatic mute_product();
+        int taken, taken_gain, previous;
+        int last_nonzero = 0;
+        int zero_at = -1;
+        sample = 16'(MUTE_CODE);
+        next_taken(previous, taken_gain);
+        mute = 1'b1;
+        for (int period = 1; period <= MUTE_SAMPLES + 16; period++) begin
+            next_taken(taken, taken_gain);
+            if (taken > previous)
+                mismatch("mute_grew", $sformatf("%0d", taken), $sformatf("at_most_%0d", previous));
+            if (taken != 0 && previous - taken > int'($floor(MUTE_STEP * previous)) + 1)
+                mismatch("mute_step", $sformatf("%0d_to_%0d", previous, taken), "at_most_5.6%_plus_1");
+            if (taken != 0)
+                last_nonzero = taken;
+            if (taken == 0 && zero_at < 0)
+                zero_at = period;
+            if (zero_at >= 0 && taken != 0)
+                mismatch("mute_zero_held", $sformatf("%0d", taken), "0");
+            previous = taken;
+        end
+        if (zero_at < 0 || zero_at > MUTE_SAMPLES)
+            mismatch("mute_samples_to_zero", $sformatf("%0d", zero_at), $sformatf("at_most_%0d", MUTE_SAMPLES));
+        if (last_nonzero > MUTE_LAST_STEP)
+            mismatch("mute_last_step", $sformatf("%0d", last_nonzero), $sformatf("at_most_%0d", MUTE_LAST_STEP));
+    endtask
+
+    // the test tone from its first sample, bit for bit against the formula
+    task automatic tone_periods(input int periods);
+        int taken, taken_gain;
+        @(negedge clk) test_tone = 1'b1;
+        for (int index = 0; index < periods * TONE_SAMPLES; index++) begin
+            next_taken(taken, taken_gain);
+            if (taken != reference.tone_value(index % TONE_SAMPLES))
+                mismatch($sformatf("tone_sample_%0d", index), $sformatf("%0d", taken),
+                         $sformatf("%0d", reference.tone_value(index % TONE_SAMPLES)));
+        end
+    endtask
+
+    // 0 dB returns every sample unchanged
+    bit check_transparent = 1'b0;
+
+    always @(posedge clk)
+        if (check_transparent) begin
+            #1;
+            if (dut.scaled !== sample)
+                mismatch("transparent", $sformatf("%0d", dut.scaled), $sformatf("%0d", $signed(sample)));
+        end
 
     initial begin
         #(WATCHDOG_CLOCKS * CLOCK_PERIOD);
@@ -400,6 +567,120 @@ module logic_bench;
         clocks(3);
         @(negedge clk) rst_n = 1'b1;
         clocks(300);
+        end_case();
+
+        begin_case("volume_table");
+        drop_enable();
+        volume_table(16'sd32767);
+        volume_table(-16'sd32768);
+        volume_table(16'sd16384);
+        volume_table(-16'sd12345);
+        volume_table(16'sd1);
+        volume_table(-16'sd1);
+        set_volume(0, 1'b0);
+        end_case();
+
+        begin_case("enable_at_volume_127");
+        set_volume(127, 1'b0);
+        sample = 16'sd30000;
+        first_gain(127);
+        end_case();
+
+        begin_case("enable_with_mute");
+        set_volume(0, 1'b1);
+        first_gain(ZERO_GAIN);
+        end_case();
+
+        begin_case("volume_set_in_wake");
+        gain_set_in_wake(60);
+        end_case();
+
+        begin_case("zero_db_transparent");
+        drop_enable();
+        set_volume(0, 1'b0);
+        wake_to_run();
+        seed = SEED_TRANSPARENT_CODES;
+        check_transparent = 1'b1;
+        random_codes(64);
+        check_transparent = 1'b0;
+        end_case();
+
+        begin_case("ramp_down");
+        seed = SEED_RAMP_CODES;
+        drop_enable();
+        set_volume(0, 1'b0);
+        wake_to_run();
+        samples(4);
+        fork
+            ramp_to(127, 520, 1'b1);
+            random_samples(520);
+        join
+        end_case();
+
+        begin_case("ramp_up");
+        fork
+            ramp_to(0, 520, 1'b1);
+            random_samples(520);
+        join
+        end_case();
+
+        begin_case("volume_changed_while_ramping");
+        fork
+            begin
+                ramp_to(80, 100, 1'b0);
+                ramp_to(5, 40, 1'b0);
+                ramp_to(60, 200, 1'b1);
+            end
+            random_samples(340);
+        join
+        end_case();
+
+        begin_case("mute_toggled_while_ramping");
+        set_volume(30, 1'b0);
+        samples(200);
+        fork
+            begin
+                @(negedge clk) mute = 1'b1;
+                samples(60);
+                @(negedge clk) mute = 1'b0;
+                samples(30);
+                @(negedge clk) mute = 1'b1;
+                samples(600);
+                @(negedge clk) mute = 1'b0;
+                samples(200);
+            end
+            random_samples(890);
+        join
+        end_case();
+
+        begin_case("enable_dropped_while_ramping");
+        set_volume(100, 1'b0);
+        samples(40);
+        drop_enable();
+        set_volume(10, 1'b0);
+        first_gain(10);
+        samples(40);
+        end_case();
+
+        begin_case("mute_dc_product");
+        drop_enable();
+        set_volume(0, 1'b0);
+        wake_to_run();
+        mute_product();
+        set_volume(0, 1'b0);
+        samples(600);
+        end_case();
+
+        begin_case("test_tone");
+        tone_periods(3);
+        set_volume(40, 1'b0);
+        samples(400);
+        drop_enable();
+        wake_to_run();
+        samples(100);
+        @(negedge clk) test_tone = 1'b0;
+        set_volume(0, 1'b0);
+        samples(8);
         end_case();
 
         $display("failures = %0d", failures);

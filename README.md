@@ -62,7 +62,7 @@ pole that R5 || R6 makes with OA3's input capacitance.
 | res_array, cap_array | circuits/res_array.sp, circuits/cap_array.sp | 22 rppd units; 50 cap_cmim units and OA3's 1.9 pF lead capacitor across R6 |
 | filter_core | circuits/filter_core.sp, layout/filter_core.py | switch, three op-amps and the arrays; the drawn core, whose one output port out is OA2's output |
 | audiodac | circuits/audiodac.sp, layout/audiodac.py | the macro: six kit buffers, six shifters, bias, core and clamp, with its supply rings and pins |
-| logic | rtl/*.sv | CIC interpolator, Boser-Wooley modulator, sequencer and clock gate |
+| logic | rtl/*.sv | volume and mute at the CIC's input, test tone, CIC interpolator, Boser-Wooley modulator, sequencer and clock gate; rtl/audiodac_gain_table.sv is written by tools/gain_table.py |
 
 ## Layout
 
@@ -226,12 +226,19 @@ bins.
 
 The logic bench (benches/logic.py, rows logic_bench and logic_reset) compiles
 tests/logic/bench/ with Icarus: a self-checking testbench against a bit-exact
-reference of the CIC, modulator and sequencer written from the architecture's
-equations, with 18 named cases (random codes, full-scale steps both ways,
-overload, enable toggling, the clock stopped high and low before enable
-drops, the 256-clock step latency and the 1010 idle pattern), and a reset
-bench that counts every look at which an output is unknown. The short tests
-in tests/logic/ run in `make logic-test`.
+reference of the volume, test tone, CIC, modulator and sequencer written
+from the architecture's equations, with 30 named cases (random codes,
+full-scale steps both ways, overload, enable toggling, the clock stopped high
+and low before enable drops, the 256-clock step latency, the 1010 idle
+pattern, every volume coefficient, the ramps both ways, volume, mute and
+enable changed while ramping, the gain of the first sample, 0 dB
+transparency, the mute product for a DC input and the test tone), and a reset
+bench that counts every look at which an output, the volume and tone
+registers or the product at the CIC's input is unknown. The reference
+computes the coefficients and the tone from their formulas, and
+tests/tools/test_logic_tables.py checks the RTL's tables against the same
+formulas (steps, levels, the tone's level and harmonics). The short tests in
+tests/logic/ run in `make logic-test`.
 
 flow/run.py takes the logic through the kit's stock OpenROAD flow (ORFS in
 $FLOW_HOME, platform ihp-sg13g2) with CORNERS = slow fast, a 5 % derate early
