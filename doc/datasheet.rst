@@ -6,12 +6,14 @@ chip on IHP SG13G2. It is delivered as an analog hard macro (``audiodac``) and
 a block of synthesised logic (``audiodac_logic``). The logic runs from 1.2 V
 on sg13g2_stdcell, interpolates 16-bit samples at 44.1 kHz by 128 in a
 three-stage CIC filter and feeds a second-order single-bit Boser-Wooley
-modulator clocked at 5.6448 MHz. Six level shifters carry its outputs into the
+modulator clocked at 5.6448 MHz (6.144 MHz at 48 kHz). Six level shifters carry its outputs into the
 3.3 V analog section on sg13_hv devices. There a CMOS switch retimes the bit
 stream on the falling clock edge and connects R1 to vrefp or vrefn, and a
 Tow-Thomas active-RC biquad with a real double pole at 44.1 kHz, built from
 three two-stage Miller op-amps, removes the shaped quantization noise and
-drives the line output.
+drives the line output. The logic also runs at 48 kHz with a 6.144 MHz clock,
+and applies a volume in 0.5 dB steps with soft ramps, a mute and a test tone
+to the samples before the CIC (Volume, mute and test tone).
 
 ::
 
@@ -96,7 +98,7 @@ logic inputs are driven only by the outputs of the same name of
    * - dac_clk
      - input
      - 1.2 V logic
-     - 5.6448 MHz clock of the switch, gated by sw_en
+     - clock of the switch, 128 times the sample rate, gated by sw_en
    * - sw_en
      - input
      - 1.2 V logic
@@ -223,7 +225,7 @@ Every port is in the dvdd domain and every flip-flop is clocked by clk.
    * - clk
      - input
      - 1.2 V logic
-     - 5.6448 MHz clock (128 x 44.1 kHz)
+     - 5.6448 MHz clock (128 x 44.1 kHz), or 6.144 MHz (128 x 48 kHz)
    * - rst_n
      - input
      - 1.2 V logic
@@ -386,10 +388,12 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. Every figure with a run named CI afdad27 was printed by
-one ``.ci/run`` on a clean clone of commit afdad27 on 8 cores, the run that
+typical figure only. Every figure with a run named CI 6804b11 was printed by
+one ``.ci/run`` on a clean clone of commit 6804b11 on 8 cores, the run that
 the README's Results section reports, in which all four sign-off
-configurations end in SIGNOFF PASS. The response at 20 kHz
+configurations end in SIGNOFF PASS. Its channel, model and block figures
+equal those of the earlier run of afdad27, before the logic gained its
+volume, mute and test tone, which every channel and model deck ties low. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
 the Netlist column, macro means the whole macro's extraction with its
 fingers merged, the kit's buffers and all wiring between the blocks included,
@@ -419,14 +423,14 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - In-band output noise at tt, stretch goal (uVrms)
      -
      - 15.94
      -
      - at most 14, not met
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - In-band output noise, both switch states reached, driven at the pins
        only, .noise estimate (uVrms)
      - 13.87
@@ -434,35 +438,35 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Output change, code step from mid-scale to half scale (V)
      - 0.4997
      - 0.5011
      - 0.5011
      - 0.495 to 0.505
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Output change under mismatch, 8 seeds at tt (V)
      - 0.5002
      -
      - 0.5020
      - 0.495 to 0.505
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
      - 3.18
      -
      - at most 3.8 at tt
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
      - 78.8
      - 81.0
      - at least 70
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -476,182 +480,190 @@ routed logic from the stock OpenROAD flow.
      - 26.6
      - at most 50
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Wake-up pop, peak (mV)
      - 3.9
      - 4.1
      - 5.0
      - at most 20
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
      - 3.6
      -
      - 5.8
      - at most 20
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Power-down current from avdd at 125 C, logic clocked (uA)
      - 0.018
      - 0.029
      - 0.062
      - at most 2
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
      - macro
-     - CI afdad27
+     - CI 6804b11
    * - Phase margin of OA1 in the filter loop (deg)
      - 112.1
      - 112.8
      - 115.1
      - at least 45
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
      - 68.4
      - 71.1
      - 73.8
      - at least 45
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - Phase margin of OA3 in the filter loop (deg)
      - 75.1
      - 78.4
      - 84.3
      - at least 45
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - Bias start-up, enable to within 10% of the reference current (us)
      - 0.16
      - 0.21
      - 0.24
      - at most 10
      - extracted
-     - CI afdad27
+     - CI 6804b11
    * - Bias start-up, enable to within 10% of OA1's tail current (us)
      - 2.30
      - 2.79
      - 3.48
      - at most 7, project row
      - extracted bias
-     - CI afdad27
+     - CI 6804b11
    * - Clamp on-resistance, out to vcm at mid-supply (Ohm)
      - 5.1
      - 8.2
      - 15.9
      - at most 20, project row
      - extracted clamp
-     - CI afdad27
+     - CI 6804b11
    * - level_shifter delay into 200 fF, rise / fall (ns)
      - 0.91 / 1.45
      - 1.52 / 2.13
      - 3.08 / 3.61
      - at most 5, project rows
      - extracted shifter
-     - CI afdad27
+     - CI 6804b11
    * - level_shifter_high delay into 200 fF, rise / fall (ns)
      - 0.77 / 1.63
      - 1.19 / 2.50
      - 2.08 / 4.68
      - at most 5, project rows
      - extracted shifter
-     - CI afdad27
+     - CI 6804b11
    * - Switch charge error Q01 + Q10 - Q00 - Q11 (fC)
      - -0.174
      - -0.046
      - +0.051
      - none
      - extracted switch
-     - CI afdad27
+     - CI 6804b11
    * - Switch charge error under mismatch, 8 seeds at each corner (fC)
      - -0.281
      -
      - +0.157
      - within 0.35, project row
      - extracted switch
-     - CI afdad27
+     - CI 6804b11
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
      - 84.75
      - 85.61
      - 85.90
      - at least 82
      - model
-     - CI afdad27
+     - CI 6804b11
    * - THD, 1 kHz at -3 dBFS (dB)
      - -94.91
      - -94.41
      - -92.89
      - at most -90, stretch goal
      - model
-     - CI afdad27
+     - CI 6804b11
    * - Model against transistors, attenuation at 20 kHz (dB)
      - 0.0049
      - 0.0060
      - 0.0073
      - within 0.2
      - model
-     - CI afdad27
+     - CI 6804b11
    * - Logic bench, mismatches against the reference
      -
      - 0
      -
      - 0
      - RTL
-     - CI afdad27
+     - CI 6804b11
    * - Logic outputs unknown after reset, Icarus
      -
      - 0
      -
      - 0
      - RTL
-     - CI afdad27
-   * - Setup slack of the logic, slow / fast corner, 5% derate (ns)
+     - CI 6804b11
+   * - Setup slack of the logic at 162.76 ns, slow / fast corner, 5% derate (ns)
      -
-     - 3.72 / 4.46
+     - 3.55 / 4.38
      -
      - at least 0
      - flow
-     - CI afdad27
+     - CI 6804b11
    * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
-     - 0.29 / 0.12
+     - 0.29 / 0.10
      -
      - at least 0
      - flow
-     - CI afdad27
+     - CI 6804b11
    * - Clock-gating setup slack at the dac_clk gate, slow / fast corner (ns)
      -
-     - 88.00 / 88.33
+     - 80.73 / 81.10
      -
      - at least 0, project row
      - flow
-     - CI afdad27
+     - CI 6804b11
    * - Clock-gating hold slack at the dac_clk gate, slow / fast corner (ns)
      -
-     - 0.34 / 0.15
+     - 0.37 / 0.16
      -
      - at least 0, project row
      - flow
-     - CI afdad27
+     - CI 6804b11
+   * - Setup slack from sample through the volume multiplier to the first
+       integrator, slow / fast corner (ns)
+     -
+     - 117.46 / 125.22
+     -
+     - none
+     - flow
+     - CI 6804b11
    * - Detailed-route violations of the logic
      -
      - 0
      -
      - 0
      - flow
-     - CI afdad27
-   * - Logic power at 5.6448 MHz (mW)
+     - CI 6804b11
+   * - Logic power at 6.144 MHz, volume held (mW)
      -
-     - 0.175
+     - 0.335
      -
      - none
      - flow estimate
-     - CI afdad27
+     - CI 6804b11
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -744,11 +756,11 @@ logic-test``, 52 checks passed in this tree).
    * - bias reference current within 10% of its final value
      -
      - 0.16 to 0.24 us after bias_en
-     - startup bench, CI afdad27
+     - startup bench, CI 6804b11
    * - op-amp tail currents within 10% of their final value
      -
      - 2.3 to 3.5 us after bias_en
-     - bias block bench, CI afdad27
+     - bias block bench, CI 6804b11
    * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
      - 42 to 43
      - 7.45 to 7.61 us
@@ -760,7 +772,7 @@ logic-test``, 52 checks passed in this tree).
    * - out within 1 mV of its settled mid-scale value
      -
      - 16.5 to 26.6 us
-     - channel bench, CI afdad27
+     - channel bench, CI 6804b11
 
 The bias brings the op-amps' tails up over one to two microseconds, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
@@ -864,7 +876,8 @@ Other orders, such as dvdd before avdd, were not simulated.
 Clock
 ~~~~~
 
-clk runs at 5.6448 MHz, 128 times the sample rate. The logic launches data on
+clk runs at 5.6448 MHz, 128 times the sample rate (6.144 MHz at 48 kHz, see
+Sample rates). The logic launches data on
 the rising edge of dac_clk and the switch retimes it on the falling edge, so
 the falling edge of clk sets every switching instant, and its jitter reaches
 the output directly. The benches drive clk through 50 Ohm with 1 ns edges and a
@@ -886,6 +899,60 @@ at zero, so a host should present mid-scale until the clamp has released and
 the output has settled. The CIC completes a code step 256 clocks (45 us)
 after the sample that carries it is taken (Icarus test cic_step_test), and the
 filter's own settling follows.
+
+Sample rates
+~~~~~~~~~~~~
+
+The channel runs at 44.1 kHz with clk at 5.6448 MHz and at 48 kHz with clk at
+6.144 MHz, 128 times the sample rate in both. The logic and the macro are the
+same for both, and the flow times the logic at 162.76 ns, which covers both.
+The filter's double pole stays at its 44.1 kHz design, so the band's droop is
+the same and the attenuation at the clock rises by about 1 dB. The switch's
+charge error acts 9 % more often, so the second harmonic rises a little.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 14 16
+
+   * - Parameter at 48 kHz
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - Attenuation, sw to out at 6.144 MHz (dB)
+     - 77.05
+     - 79.65
+     - 81.84
+     - at least 70, project row
+     - CI 6804b11
+   * - SNDR, 1 kHz at -3 dBFS, 20 kHz band, model (dB)
+     - 84.78
+     - 85.43
+     - 85.78
+     - at least 82, project row
+     - CI 6804b11
+   * - THD, 1 kHz at -3 dBFS, model (dB)
+     - -93.44
+     - -92.57
+     - -91.20
+     - none
+     - CI 6804b11
+
+The model takes its 6.144 MHz switch charges from the corner's own charge deck
+at 5.6448 MHz. The charges of a held bit, Q00 and Q11, are scaled by the
+period, and each transition's charge moves with the held charge of its new
+bit, which keeps the charge error and the make delays. The model then takes
+the charge error at the charge-error row's bound on its corner's side, as at
+44.1 kHz. Checked once against the same deck run at 6.144 MHz (``make
+charge-48k``, doc/charge_48k.rst), the derivation keeps the charge error
+within 0.008 fC at every corner. Each derived charge is 0.35 to 0.55 fC
+(about 0.02 %) short of the deck's, because the retiming edge kicks the
+switch node every period, whether the bit changes or not, and that part does
+not scale with the period. It changes the gain by about 0.002 dB and not the
+charge error. At tt the 48 kHz tone with the 6.144 MHz deck's own charges in
+place of the derived ones gave the same SNDR and THD (85.43 dB and
+-92.57 dB, a run outside CI).
 
 Volume, mute and test tone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -943,4 +1010,10 @@ any sample. The logic bench checks every coefficient, the ramps in both
 directions, volume and mute changed while ramping, enable dropped while
 ramping, the gain of the first sample taken, 0 dB transparency, the mute
 product and the tone, bit for bit against its reference.
+
+Through the model at tt (bench model_modes, noise off, two whole tone
+periods after one period of settling), the test tone's fundamental at out is
+-6.0096 dBV at volume 0 and -26.0098 dBV at volume 40, so the -20 dB setting
+lies 0.0002 dB from -20 dB (project row volume_level, within 0.1 dB, CI
+6804b11).
 

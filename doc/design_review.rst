@@ -281,7 +281,8 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        analysis time against 804 s on the blocks placed apart.
      - CPU time per bench and the user and wall time of ``.ci/run`` in the
        README: 186.0 minutes of user time and 34.6 minutes of wall time in
-       the CI run of afdad27, over the budget (signoff/pending)
+       the CI run of afdad27, and 229.7 and 38.8 in that of 6804b11 with the
+       logic modes, over the budget (signoff/pending)
    * - DR-25a
      - The logic's input bridge sees the clock cross its threshold only at an
        analog time point, and a pulse clock puts none there, so the logic's
@@ -348,8 +349,11 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
      - The 6.144 MHz charges come from the corner's own 5.6448 MHz deck with
        the held parts scaled by the period, and the 48 kHz and volume runs
        form a model bench of their own (model_modes) that the fault does not
-       rerun.
-     - CPU time per bench and the user time of ``.ci/run`` in the README
+       rerun. It took 7.7 CPU minutes over the four corners, 2.9 of them in
+       its block decks.
+     - CPU time per bench and the user time of ``.ci/run`` in the README:
+       229.7 minutes in the CI run of 6804b11, over the budget
+       (signoff/pending)
 
 Limits of the drawn blocks' rows
 --------------------------------

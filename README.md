@@ -7,7 +7,9 @@ second-order modulator turns them into a 5.6448 MHz bit stream. The stream
 drives a CMOS switch that connects R1 to VREFP or VREFN, and a Tow-Thomas
 active-RC biquad with a real double pole at 44.1 kHz, built on 3.3 V sg13_hv
 devices, removes the shaped quantization noise. The channel wakes from
-power-down without a click. Its main figure is in-band output noise. Every
+power-down without a click. Its main figure is in-band output noise. The
+logic also runs at 48 kHz (6.144 MHz), and has a volume from 0 to -63.5 dB in
+0.5 dB steps with soft ramps, a mute and a test tone. Every
 analog block (the filter core with its switch, the bias, the clamp and the
 two level shifters) is drawn in KLayout from the kit's PCells and
 assembled with six kit buffers into the macro's top cell, with its pins and
@@ -202,6 +204,22 @@ garbled block result stops the bench. Where no harmonic stands three standard
 deviations clear of the noise floor, thd_db is that floor and
 thd_under_noise_floor is 1.
 
+The bench model_modes (model/modes.py) runs the same block decks and then the
+logic's other modes, in a bench of its own so that the planted switch fault,
+which reruns the model bench, does not rerun them. The model's clock is its
+period parameter. At 48 kHz it runs the same 1 kHz tone at 6.144 MHz for
+20 ms after 2 ms and prints model_modes.sndr_48k_db (row sndr_48k, at least
+82 dB at every corner). Its switch charges come from the corner's 5.6448 MHz
+charge deck: Q00 and Q11 scaled by the period, and each transition's charge
+moved with the held charge of its new bit, which keeps E and the make
+delays, and then E at the row's bound as above. `make charge-48k` checked
+that derivation once against the deck run at 6.144 MHz at the four corners
+(doc/charge_48k.rst): E within 0.008 fC, each charge within 0.55 fC of
+2.0 to 2.55 pC. The bench then plays the logic's test tone at volume 0 and at
+volume 40 with the noise off, over two whole tone periods after one, and
+prints model_modes.volume_error_db, the distance of the level change from
+-20 dB (row volume_level, within 0.1 dB at tt).
+
 The model's harmonics were compared with the transistor channel's in a tone
 run outside CI (doc/tone_run.rst, `make tone`). With the converged charge
 deck the channel's own second harmonic lies within 0.8 to 4.4 dB of the
@@ -242,22 +260,30 @@ tests/logic/ run in `make logic-test`.
 
 flow/run.py takes the logic through the kit's stock OpenROAD flow (ORFS in
 $FLOW_HOME, platform ihp-sg13g2) with CORNERS = slow fast, a 5 % derate early
-and late, and the slang front end, and prints the worst setup and hold slack
-at each corner, the slack of the clock-gating check at the gate that makes
-dac_clk, the detailed-route violations and the power at typical. The gate is
+and late, and the slang front end, at a clock of 162.76 ns (6.144 MHz, which
+covers 44.1 kHz and 48 kHz), and prints the worst setup and hold slack at each
+corner, the setup slack of the path from the sample port through the volume
+multiplier and the combs to the first integrator, the slack of the
+clock-gating check at the gate that makes dac_clk, the detailed-route
+violations and the power at typical. abc maps for area and the floorplan is
+at 25 % utilisation, since the multiplier more than doubled the cell count
+and the detailed router's time with it, and the datapath has over 100 ns of
+slack. The gate is
 the kit's reset latch (sg13g2_dllrq_1), open while clk is low and cleared
 with enable, and an sg13g2_and2_1, so that dac_clk falls when enable drops
 even with clk stopped high. OpenSTA infers the gating check because dac_clk
 also clocks the data register, and the flow has no timing exception. Its
 constraints hold data and dac_clk to leave within 0 to 5 ns of clk, which
-bounds their skew at the level shifters. One run takes about 5 CPU minutes
+bounds their skew at the level shifters. One run takes about 9 CPU minutes
 on 2 threads.
 
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-afdad27 on 8 cores with an empty HOME, in which all four configurations end
-in SIGNOFF PASS. The channel and power-down benches simulate the whole
+6804b11 on 8 cores with an empty HOME, in which all four configurations end
+in SIGNOFF PASS. Its channel, model and block figures equal those of the
+earlier run of afdad27, before the logic gained its volume, mute and test
+tone, which the channel and model decks tie low. The channel and power-down benches simulate the whole
 macro's extraction with its fingers merged, the kit's buffers and all wiring
 between the blocks included, with the logic as RTL in d_cosim and its clock
 edges pinned (benches/clock.sp). The held benches (noise, atten, stability
@@ -300,11 +326,16 @@ channel_convergence).
 | level_shifter delay, rise / fall (ns), extracted, project rows | at most 5 | 1.52 / 2.13 | 3.08 / 3.61 | 0.91 / 1.45 | 2.95 / 2.97 |
 | level_shifter_high delay, rise / fall (ns), extracted, project rows | at most 5 | 1.19 / 2.50 | 2.08 / 4.68 | 0.77 / 1.63 | 1.90 / 4.00 |
 | Logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
-| Setup / hold slack, slow corner (ns), flow, 5 % derate | at least 0 | 3.72 / 0.29 | | | |
-| Setup / hold slack, fast corner (ns), flow, 5 % derate | at least 0 | 4.46 / 0.12 | | | |
-| Clock-gating setup / hold slack at the dac_clk gate, slow corner (ns), project row | at least 0 | 88.00 / 0.34 | | | |
-| Clock-gating setup / hold slack at the dac_clk gate, fast corner (ns), project row | at least 0 | 88.33 / 0.15 | | | |
+| Setup / hold slack at 162.76 ns, slow corner (ns), flow, 5 % derate | at least 0 | 3.55 / 0.29 | | | |
+| Setup / hold slack at 162.76 ns, fast corner (ns), flow, 5 % derate | at least 0 | 4.38 / 0.10 | | | |
+| Setup slack, sample through the volume multiplier to the first integrator, slow / fast (ns), flow | | 117.46 / 125.22 | | | |
+| Clock-gating setup / hold slack at the dac_clk gate, slow corner (ns), project row | at least 0 | 80.73 / 0.37 | | | |
+| Clock-gating setup / hold slack at the dac_clk gate, fast corner (ns), project row | at least 0 | 81.10 / 0.16 | | | |
 | Detailed-route violations of the logic, flow | 0 | 0 | | | |
+| Attenuation, sw to out at 6.144 MHz (dB), extracted, project row attenuation_48k | at least 70 | 79.65 | 81.84 | 77.05 | 81.32 |
+| SNDR at 48 kHz, 1 kHz at -3 dBFS (dB), model, project row sndr_48k | at least 82 | 85.43 | 84.78 | 85.78 | 85.68 |
+| THD at 48 kHz, 1 kHz at -3 dBFS (dB), model | | -92.57 | -91.20 | -93.44 | -91.80 |
+| Test tone at volume 40 against volume 0, distance from -20 dB (dB), model, project row volume_level | within 0.1 at tt | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
 
 The model's SNDR and THD take the charge error at the row's 0.35 fC bound, on
 the side of each corner's own sign. The reference current now starts within
@@ -329,11 +360,13 @@ bit (doc/design_failures.rst, Logic clock edges in the channel bench).
 The supply power is that of the analog pins and the kit buffers at dvdd. The
 logic datapath runs as RTL in d_cosim and draws nothing in the simulation, so
 its power is not in the figure. The flow estimates the routed logic's power
-at 175 uW at typical (tt Liberty, vectorless, the sample bits toggling once
-in 256 clocks), which with the 3.18 mW above gives about 3.36 mW for the
-channel. The planted faults are each caught in the same run: the comb without
-its sign extension by logic_bench (178519 mismatches), the slowed switch
-driver by sndr (74.18 to 77.24 dB), the cut Miller capacitor by
+at 335 uW at typical and 6.144 MHz (tt Liberty, vectorless, the sample bits
+toggling once in 256 clocks, the volume, mute and test tone inputs and the
+gain and tone registers held), which with the 3.18 mW above gives about
+3.52 mW for the channel. Before the volume multiplier it was 175 uW at
+5.6448 MHz. The planted faults are each caught in the same run: the comb without
+its sign extension by logic_bench (1878657 mismatches), the slowed switch
+driver by sndr (73.98 to 76.93 dB), the cut Miller capacitor by
 stability_oa2 (2.94 to 6.17 deg), the resistor unit wired into R1's leg by
 filter_core's LVS, and the shifters' stubs left in their default order by
 shifter_high_fall (5.04 ns at ss_hot against 5 ns, a narrow catch).
@@ -392,9 +425,10 @@ level_shifter_high.
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
 | `make noise-contributions` | the noise bench at one corner (NOISE_CORNER, default ss_hot), grouped by block |
 | `make logic-test` | the Icarus tests alone |
-| `make model-test` | the Python tests of the measurements, the model bench, the stability cut, the finger merge and the logic and flow report readers |
+| `make model-test` | the Python tests of the measurements, the model benches, the stability cut, the finger merge, the logic and flow report readers and the volume and tone tables |
 | `make model-long` | the model's long runs at MODEL_CORNER (default tt), outside CI, written to doc/model_long_run.rst and two plots |
 | `make flow` | the logic through the stock ORFS flow in build/flow, outside signoff |
+| `make charge-48k` | the charge deck at 5.6448 and 6.144 MHz at the four corners, against the 6.144 MHz charges that model_modes derives, outside CI; last result in doc/charge_48k.rst |
 | `make tone` | the transistor channel playing 6.3 kHz at -3 dBFS at tt and ss_cold at two integration settings, and the model at the same tone, outside CI (several CPU hours), recorded in doc/tone_run.rst |
 | `make datasheet-plots` | the atten bench at the four corners and the noise bench at tt and ss_hot, drawn into doc/response.png and doc/noise_spectrum.png |
 
@@ -415,46 +449,50 @@ same tt figures as the CI run.
 
 ## Run times
 
-CPU time of every bench in the CI run of afdad27 named under Results, summed
+CPU time of every bench in the CI run of 6804b11 named under Results, summed
 over its runs by `python3 tools/run_times.py build/signoff`. Each deck prints
 ngspice's analysis time (`rusage time` at the end of its control section) and
 each command bench its own CPU time with that of its children (cpu_s). The
 channel's eight mismatch runs and four corners ran eight at a time beside the
-other benches, so each of its runs took about 660 s.
+other benches, so each of its runs took about 810 s.
 
 | Configuration | Fault | Bench | Runs | CPU s | CPU min |
 |---|---|---|---|---|---|
-| audiodac | | channel | 12 | 7958 | 132.6 |
-| audiodac | | charge | 32 | 701 | 11.7 |
-| audiodac | switch_driver | model | 4 | 375 | 6.3 |
-| audiodac | | pd | 4 | 334 | 5.6 |
-| audiodac | | flow | 1 | 333 | 5.5 |
-| audiodac | | model | 4 | 307 | 5.1 |
-| filter_core | | noise | 4 | 160 | 2.7 |
-| audiodac | miller_cap | stability | 4 | 136 | 2.3 |
-| audiodac | | stability | 4 | 113 | 1.9 |
-| audiodac | | noise | 4 | 108 | 1.8 |
-| audiodac | | atten | 4 | 51 | 0.8 |
-| blocks | | bias | 4 | 30 | 0.5 |
-| macro | | noise | 4 | 15 | 0.2 |
-| audiodac | | startup | 4 | 13 | 0.2 |
-| blocks | shifter_stubs | level_shifter | 4 | 13 | 0.2 |
-| blocks | | level_shifter | 4 | 11 | 0.2 |
-| blocks | | clamp | 4 | 10 | 0.2 |
-| audiodac | comb_sign | logic | 1 | 7 | 0.1 |
-| audiodac | | logic | 1 | 4 | 0.1 |
+| audiodac | | channel | 12 | 9699 | 161.7 |
+| audiodac | | charge | 32 | 858 | 14.3 |
+| audiodac | | flow | 1 | 650 | 10.8 |
+| audiodac | | model_modes | 4 | 463 | 7.7 |
+| audiodac | switch_driver | model | 4 | 326 | 5.4 |
+| audiodac | | model | 4 | 324 | 5.4 |
+| audiodac | | pd | 4 | 301 | 5.0 |
+| audiodac | | noise | 4 | 158 | 2.6 |
+| filter_core | | noise | 4 | 126 | 2.1 |
+| audiodac | miller_cap | stability | 4 | 124 | 2.1 |
+| audiodac | | stability | 4 | 106 | 1.8 |
+| audiodac | | atten | 4 | 76 | 1.3 |
+| audiodac | comb_sign | logic | 1 | 59 | 1.0 |
+| audiodac | | logic | 1 | 47 | 0.8 |
+| blocks | | bias | 4 | 29 | 0.5 |
+| macro | | noise | 4 | 13 | 0.2 |
+| blocks | shifter_stubs | level_shifter | 4 | 12 | 0.2 |
+| audiodac | | startup | 4 | 12 | 0.2 |
+| blocks | | level_shifter | 4 | 9 | 0.1 |
+| blocks | | clamp | 4 | 8 | 0.1 |
 
-The benches took 178.0 CPU minutes in all. The whole run, `.ci/run` on a
-clean clone of afdad27 with an empty HOME on 8 cores and nothing else
-running, took 2078 s (34.6 minutes) of wall time and 186.0 minutes of user
+The benches took 223.3 CPU minutes in all. The whole run, `.ci/run` on a
+clean clone of 6804b11 with an empty HOME on 8 cores and nothing else
+running, took 2329 s (38.8 minutes) of wall time and 229.7 minutes of user
 time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
-and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). A second
-clean-clone run on 0ce9952, with the same macro geometry, extraction and
-figures, took 210.6 minutes of user time and 36.9 minutes of wall time (the
-channel runs 157.4 CPU minutes), so one netlist's CPU time varies by about an
-eighth between runs on this machine. On a
-2-core machine the same user time is about 95 minutes of wall time, under
-the 120 minute cut-off. The macro's own configuration (DRC, LVS, extraction,
+and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). The
+logic modes added about 20 CPU minutes of it: the bench model_modes 7.7, the
+flow 10.8 against 5.5 (the multiplier more than doubled the logic's cells,
+and a flow run with the earlier floorplan and mapping took 23.7 CPU minutes
+alone), the logic bench 1.8 against 0.2 with its fault, and the 6.144 MHz
+point of the atten bench. The channel runs took 161.7 CPU minutes on the
+same netlist that took 132.6 in the run of afdad27 and 157.4 in that of
+0ce9952, so one netlist's CPU time varies by about a fifth between runs on
+this machine. On a 2-core machine the same user time is about 115 minutes of
+wall time, near the 120 minute cut-off. The macro's own configuration (DRC, LVS, extraction,
 LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
 and its extraction in the build about half a minute. The channel bench fell
 from 166.1 to 132.6 CPU minutes when it moved from the blocks placed apart
