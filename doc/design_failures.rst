@@ -756,3 +756,16 @@ the 513th sample after mute rose in the logic bench (case mute_dc_product),
 against the 512 of the plan. The count now waits at its last value while the
 gain rests, so the first step comes at the next sample, and zero is reached
 on the 510th.
+
+Flow time with the volume multiplier
+------------------------------------
+With the volume multiplier, the gain table and the test tone, the logic went
+from 2206 to 5802 cells, and one flow run took 1421 CPU seconds against 367,
+1110 of them in the detailed router, which began with 2060 violations at 40 %
+utilisation and 0.60 placement density. Its power estimate rose from 175 uW
+to 578 uW, because the vectorless analysis gave the gain register its default
+activity and so toggled the whole multiplier every clock. abc now maps for
+area (4766 cells) and the floorplan is at 25 % and 0.40, which brought the
+run to 560 CPU seconds with no route violation, and the power script holds
+the gain and tone registers still, as they are in use at a fixed volume
+(335 uW at 6.144 MHz).

@@ -492,7 +492,10 @@ point of the atten bench. The channel runs took 161.7 CPU minutes on the
 same netlist that took 132.6 in the run of afdad27 and 157.4 in that of
 0ce9952, so one netlist's CPU time varies by about a fifth between runs on
 this machine. On a 2-core machine the same user time is about 115 minutes of
-wall time, near the 120 minute cut-off. The macro's own configuration (DRC, LVS, extraction,
+wall time, near the 120 minute cut-off. A second clean-clone run on 1b3b635,
+whose only change to what CI runs is the flow's report script, printed the
+same figures in 228.3 minutes of user time and 2346 s (39.1 minutes) of wall
+time, every configuration SIGNOFF PASS. The macro's own configuration (DRC, LVS, extraction,
 LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
 and its extraction in the build about half a minute. The channel bench fell
 from 166.1 to 132.6 CPU minutes when it moved from the blocks placed apart
