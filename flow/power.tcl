@@ -12,8 +12,14 @@ set_power_activity -input_ports [get_ports {enable rst_n volume[*] mute test_ton
 # The gain register moves only while a ramp runs and the tone's phase only in
 # test, so both are held still here, as in normal use. Left to the default
 # activity they would toggle the multiplier's whole array every clock.
-set_power_activity -pins [get_pins {volume_control.gain*/Q volume_control.samples*/Q volume_control.started*/Q}] \
-    -activity 0.0
-set_power_activity -pins [get_pins test_tone_table.phase*/Q] -activity 0.0
+# A pattern that matches no pin would leave the default, so it stops the script.
+foreach pattern {volume_control.gain*/Q volume_control.samples*/Q volume_control.started*/Q
+                 test_tone_table.phase*/Q} {
+    set pins [get_pins $pattern]
+    if {[llength $pins] == 0} {
+        error "power: no pin matches $pattern"
+    }
+    set_power_activity -pins $pins -activity 0.0
+}
 
 report_power > $::env(REPORTS_DIR)/6_power_typ.rpt

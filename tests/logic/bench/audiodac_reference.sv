@@ -119,17 +119,9 @@ module audiodac_reference (
         return int'(product >>> 18);
     endfunction
 
-    // rst_n leaves the gain at 0 dB
-    task automatic reset_volume();
-        gain = 0;
-        started = 0;
-        ramp_count = RAMP_SAMPLES - 1;
-        tone_phase = 0;
-    endtask
-
-    // held gain loads its target, a running one ramps after the first sample
-    task automatic clear_volume();
-        gain = gain_target();
+    // rst_n leaves the gain at 0 dB, a held channel at its target
+    task automatic clear_volume(input int setting);
+        gain = setting;
         started = 0;
         ramp_count = RAMP_SAMPLES - 1;
         tone_phase = 0;
@@ -177,7 +169,7 @@ module audiodac_reference (
     initial begin
         saturated_clocks = 0;
         gate_open = 0;
-        reset_volume();
+        clear_volume(0);
         clear_datapath();
         clear_sequence();
     end
@@ -197,7 +189,7 @@ module audiodac_reference (
 
         if (!running) begin
             clear_datapath();
-            clear_volume();
+            clear_volume(gain_target());
             return;
         end
 
@@ -246,7 +238,7 @@ module audiodac_reference (
         if (!rst_n) begin
             clear_datapath();
             clear_sequence();
-            reset_volume();
+            clear_volume(0);
         end else begin
             clock_datapath();
             if (enable)
@@ -261,7 +253,7 @@ module audiodac_reference (
     always @(negedge rst_n or negedge enable) begin
         if (!rst_n) begin
             clear_datapath();
-            reset_volume();
+            clear_volume(0);
         end
         clear_sequence();
         refresh();

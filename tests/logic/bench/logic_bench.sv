@@ -331,29 +331,29 @@ module logic_bench;
     endtask
 
     // the gain of the first sample that a channel takes after enable
-    task automatic first_gain(input int expected);
+    task automatic expect_first_gain(input int expected);
         int taken, taken_gain;
-        drop_enable();
-        @(negedge clk) enable = 1'b1;
         next_taken(taken, taken_gain);
         if (taken_gain != expected)
             mismatch("first_gain", $sformatf("%0d", taken_gain), $sformatf("%0d", expected));
         samples(16);
     endtask
 
+    task automatic first_gain(input int expected);
+        drop_enable();
+        @(negedge clk) enable = 1'b1;
+        expect_first_gain(expected);
+    endtask
+
     // a volume set after enable and before the first sample still loads at once
     task automatic gain_set_in_wake(input int setting);
-        int taken, taken_gain;
         drop_enable();
         set_volume(0, 1'b0);
         @(negedge clk) enable = 1'b1;
         wait (expected_bias_en === 1'b1);
         clocks(50);
         set_volume(setting, 1'b0);
-        next_taken(taken, taken_gain);
-        if (taken_gain != setting)
-            mismatch("first_gain", $sformatf("%0d", taken_gain), $sformatf("%0d", setting));
-        samples(16);
+        expect_first_gain(setting);
     endtask
 
     // a DC input muted from 0 dB, never growing, in steps of at most 0.5 dB, to zero
