@@ -445,7 +445,8 @@ The plot is the channel bench's tt run in the CI run named under Results
 `make channel` makes. `make channel` on a fresh clone of commit afdad27 with
 an empty HOME, the channel run alone on the machine, passed in 948 s of wall
 time (941 s of user time, the layouts and extractions included) with the
-same tt figures as the CI run.
+same tt figures as the CI run, and on a fresh clone of 89f01eb in 1009 s of
+wall time (1002 s of user time) with the same figures again.
 
 ## Run times
 
@@ -495,7 +496,11 @@ this machine. On a 2-core machine the same user time is about 115 minutes of
 wall time, near the 120 minute cut-off. A second clean-clone run on 1b3b635,
 whose only change to what CI runs is the flow's report script, printed the
 same figures in 228.3 minutes of user time and 2346 s (39.1 minutes) of wall
-time, every configuration SIGNOFF PASS. The macro's own configuration (DRC, LVS, extraction,
+time, every configuration SIGNOFF PASS. A third on 89f01eb, whose changes to
+what CI runs are the logic bench's own tasks and a stop in the flow's power
+script for a pin pattern that matches nothing, printed the same figures in
+244.4 minutes of user time and 2511 s (41.9 minutes) of wall time, the
+channel runs 171.6 of it. The macro's own configuration (DRC, LVS, extraction,
 LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
 and its extraction in the build about half a minute. The channel bench fell
 from 166.1 to 132.6 CPU minutes when it moved from the blocks placed apart
