@@ -18,7 +18,7 @@ KIT_MODELS  := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 # not simulate, so these builds show their messages without those lines.
 KIT_SORRY   := sorry: ifnone with an edge-sensitive path is not supported
 
-.PHONY: all rtl layout extracted crossings logic-test model-test model-long charge-48k flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test tone
+.PHONY: all rtl layout layout-rules extracted crossings logic-test model-test model-long charge-48k flow datasheet-plots channel noise-contributions signoff test clean python-plot python-test tone
 
 all: rtl layout extracted
 
@@ -75,6 +75,13 @@ $(MACRO): layout/audiodac.py layout/primitives.py layout/blocks.py tools/netlist
 build/layout/level_shifter_high.gds: layout/level_shifter.py layout/blocks.py layout/primitives.py tools/netlist.py \
   circuits/level_shifter_high.sp
 	$(call klayout_run,level_shifter_high,$< -rd cell=level_shifter_high)
+
+# M1.e to M5.f and LU.b as the layout rules write them, each layout under the configuration
+# that signs it off. The kit's deck reads these rules more loosely.
+RULE_LAYOUTS := $(patsubst %,blocks:build/layout/%.gds,$(BLOCKS)) \
+  $(patsubst %,filter_core:build/layout/%.gds,filter_core dac_switch) macro:$(MACRO)
+layout-rules: layout
+	$(PYTHON) tools/layout_rules.py $(RULE_LAYOUTS)
 
 # logic compiled for d_cosim inside ngspice
 rtl: $(COSIM)
@@ -164,7 +171,7 @@ signoff: rtl layout extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: logic-test model-test signoff
+test: logic-test model-test layout-rules signoff
 
 # every bench at the corner crossings, outside CI
 crossings: rtl layout

@@ -44,7 +44,7 @@ leaves VCM only by the filter's own offset.
 The filter core (the switch, the three op-amps, the resistor array and the
 capacitor array), the bias, the clamp and the two level shifters are each
 drawn from the kit's PCells and assembled with six kit buffers into the
-macro's top cell, 1013 um by 705 um, with its abstract for the chip's
+macro's top cell, 1013 um by 708 um, with its abstract for the chip's
 integrator (Macro layout). The channel's figures below are simulated on the
 whole macro's extraction where the Netlist column says so.
 
@@ -268,12 +268,14 @@ Every port is in the dvdd domain and every flip-flop is clocked by clk.
 Macro layout
 ------------
 
-The macro is one block of 1013 um by 705 um (0.714 mm2) with its origin at
+The macro is one block of 1013 um by 708 um (0.717 mm2) with its origin at
 the lower left corner, drawn on Metal1 to TopMetal1 and obstructed on every
 one of those layers outside its pins, so the chip's router passes over it
 on TopMetal2 only. It is DRC and LVS clean against circuits/audiodac.sp with
 339 devices, and its abstract passes signoff's LEF check
-(signoff/macro.toml).
+(signoff/macro.toml). It also meets the wide-metal spacings M1.e to M5.f and
+the latch-up rule LU.b as the kit's layout rules write them, which the kit's
+deck reads more loosely and `make layout-rules` checks.
 
 .. image:: audiodac_layout.png
    :width: 100%
@@ -832,7 +834,7 @@ run's figures.
 
 .. figure:: filter_core_layout.png
 
-   The drawn filter core, 795 um by 681 um (0.54 mm2), written by
+   The drawn filter core, 795 um by 684 um (0.54 mm2), written by
    layout/filter_core.py. The switch sits at the left edge beside R1's first
    unit and OA2 at the right.
 

@@ -769,3 +769,24 @@ area (4766 cells) and the floorplan is at 25 % and 0.40, which brought the
 run to 560 CPU seconds with no route violation, and the power script holds
 the gain and tone registers still, as they are in use at a fixed volume
 (335 uW at 6.144 MHz).
+
+Wide Metal2 lines in the level shifters
+---------------------------------------
+Rule M2.e as the layout rules write it was broken at one place in each level
+shifter and at six in the macro. Over the keeper's 0.3 um finger the gate's
+Metal2 bar stood 0.21 um from the drain bar, both wider than 0.39 um and
+facing over 3.42 um, against 0.24 um. The kit's deck passed it, because its
+M2.e takes a line's own wide part as a shield. The gate head now moves up
+over a finger narrower than 0.36 um, to 0.24 um from the drain bar, and
+tools/layout_rules.py checks Mn.e and Mn.f as written (`make layout-rules`).
+
+Op-amp mirror rows far from a tie
+---------------------------------
+Rule LU.b as written was broken at 15 places in filter_core and the same 15
+in the macro. The upper of each op-amp's two NMOS mirror rows, 20 um fingers
+with their tie below, reached 21.5 um from that tie, against 20 um. Only a
+PMOS with fingers over 14 um had a tie above it too. The kit's deck passed
+it, because its LU.b passes a whole N+Activ area once any part of it lies
+near a tie. Every transistor with fingers over 14 um now has a tie above it,
+which makes the op-amp cell 3 um taller, the core 684 um and the macro
+708 um high, and tools/layout_rules.py checks each part of the diffusion.

@@ -54,7 +54,7 @@ def mos_block(art, name, model, w, l, ng, d, g, s, bulk):
     xoff = 0.4 - bb.left / 1000.0
     yd = 2.5 - act.bottom / 1000.0
     width = max(xoff + bb.right / 1000.0 + 0.4, 3.2)
-    top_tap = pmos and wf > 14.0      # n-tie within 20 um of all p+ (LU.a)
+    top_tap = wf > 14.0               # a tie within 20 um of all p+ and n+ (LU.a, LU.b)
     height = 2.5 + wf + (3.0 if top_tap else 1.5)
     b = Block(art, name, width, height)
     b.kind = "p" if pmos else "n"
@@ -88,19 +88,21 @@ def mos_block(art, name, model, w, l, ng, d, g, s, bulk):
             art.box(c, "Via1", xc - 0.095, ym - 0.095, xc + 0.095, ym + 0.095)
     art.box(c, "Metal2", 0.3, ym - 0.2, width - 0.3, ym + 0.2)
     b.pin(d, 0.3, width - 0.3, ym - 0.2, ym + 0.2)
-    # gate fingers joined by a poly bar above the fingers
+    # gate fingers joined by a poly bar above the fingers. Over a finger narrower than
+    # 0.36 um the head moves up, so that its Metal2 bar keeps M2.e's 0.24 um from the drain bar.
+    yg = max(ytop, art.snap(ym + 0.18))
     px0, px1 = X(poly[0].left), X(poly[-1].right)
-    art.box(c, "GatPoly", px0, Y(poly[0].top) - 0.05, px1, ytop + 0.78)
+    art.box(c, "GatPoly", px0, Y(poly[0].top) - 0.05, px1, yg + 0.78)
     if px1 - px0 < 0.3:
         # a single short gate widens into a head that holds its contact
         xc = art.snap((px0 + px1) / 2)
         px0, px1 = xc - 0.15, xc + 0.15
-        art.box(c, "GatPoly", px0, ytop + 0.26, px1, ytop + 0.78)
-    art.via_array(c, "Cont", 0.16, 0.40, px0 + 0.07, ytop + 0.33, px1 - 0.07, ytop + 0.63)
-    art.box(c, "Metal1", min(px0, 0.3), ytop + 0.26, max(px1, width - 0.3), ytop + 0.70)
-    art.via_array(c, "Via1", 0.19, 0.48, 0.4, ytop + 0.30, width - 0.4, ytop + 0.66)
-    art.box(c, "Metal2", 0.3, ytop + 0.26, width - 0.3, ytop + 0.70)
-    b.pin(g, 0.3, width - 0.3, ytop + 0.26, ytop + 0.70)
+        art.box(c, "GatPoly", px0, yg + 0.26, px1, yg + 0.78)
+    art.via_array(c, "Cont", 0.16, 0.40, px0 + 0.07, yg + 0.33, px1 - 0.07, yg + 0.63)
+    art.box(c, "Metal1", min(px0, 0.3), yg + 0.26, max(px1, width - 0.3), yg + 0.70)
+    art.via_array(c, "Via1", 0.19, 0.48, 0.4, yg + 0.30, width - 0.4, yg + 0.66)
+    art.box(c, "Metal2", 0.3, yg + 0.26, width - 0.3, yg + 0.70)
+    b.pin(g, 0.3, width - 0.3, yg + 0.26, yg + 0.70)
     # well and thick oxide over the whole block, no oxide over a thin device
     if pmos:
         art.box(c, "NWell", 0, -0.7, width, height)

@@ -23,7 +23,7 @@ Using it on the machine:
 | Command | What it does |
 |---|---|
 | `make channel` | draws and extracts the analog blocks and the macro, then simulates the whole macro at tt and writes doc/channel_tt.png |
-| `make test` | builds everything, runs the Icarus and Python tests, then `signoff run` on each configuration; CI runs this through `.ci/run` |
+| `make test` | builds everything, runs the Icarus and Python tests and the layout rules check, then `signoff run` on each configuration; CI runs this through `.ci/run` |
 
 ```
              1.2 V logic (sg13g2_stdcell)        level shifters           3.3 V analog (sg13_hv)
@@ -72,13 +72,16 @@ layout/filter_core.py draws filter_core in KLayout from the kit's SG13_dev
 PCells, one PCell call a device, with the sizes read from circuits/*.sp. Each
 input pair is split into interdigitated halves in a common centroid (A B over
 B A) with dummies, in its own n-well on tail inside a guard ring, and each
-NMOS mirror is A B B A with dummies. One op-amp cell is placed three times.
+NMOS mirror is A B B A with dummies. A transistor whose fingers are over
+14 um wide has a tie above it as well as below, so that no part of its
+diffusion lies more than 20 um from a tie. One op-amp cell is placed three
+times.
 The 22 resistor units stand at one pitch with a dummy at each end, their legs
 nested about the centre so that every leg shares the array's centroid. C1 and
 C2 alternate by column in one unit array with dummy columns and a dummy row.
 The switch, drawn by layout/dac_switch.py as a cell of its own, sits beside
 R1's first unit at the core's left edge, and OA2 (out) at the far right. The
-core is 795 um by 681 um (0.54 mm2).
+core is 795 um by 684 um (0.54 mm2).
 
 The blocks around the core are drawn in the same style, each by a short
 script that reads its sizes from its netlist and places the kit's PCells in
@@ -96,7 +99,7 @@ bottom edge and its outputs on the top.
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| filter_core, with dac_switch | 795 x 681 | 541,000 |
+| filter_core, with dac_switch | 795 x 684 | 543,000 |
 | bias | 139.2 x 156.1 | 21,735 |
 | clamp | 81.4 x 47.7 | 3,880 |
 | level_shifter, level_shifter_high | 24.6 x 39.5 | 973 each |
@@ -129,7 +132,7 @@ the bias, the clamp and the shifters.
 
 | Block | Size (um) | Area (um2) |
 |---|---|---|
-| audiodac, the whole macro | 1013 x 705 | 714,165 |
+| audiodac, the whole macro | 1013 x 708 | 717,204 |
 
 ![macro layout](doc/audiodac_layout.png)
 
@@ -157,7 +160,18 @@ with Magic's before the benches use it. DRC and LVS of filter_core and
 dac_switch run in signoff/filter_core.toml, those of the bias, the clamp
 and the two shifters in signoff/blocks.toml, where each block's row is judged
 on its own merged extraction, and those of the whole macro with its LEF check
-in signoff/macro.toml. The macro is extracted once and its fingers merged
+in signoff/macro.toml.
+
+`make layout-rules` (tools/layout_rules.py), which `make test` runs before
+signoff, checks every drawn layout against the wide-metal spacings M1.e to
+M5.f and the latch-up rule LU.b as the kit's layout rules write them. The
+kit's deck reads these more loosely. Its Mn.e and Mn.f take a line's own
+wide part as a shield and so pass two wide lines at any space, and its LU.b
+passes a whole N+Activ area once any part of it lies near a tie. Each line
+of the check's output names one rule of one layout, as
+configuration:drc:cell/rule, and a miss stops `make test`.
+
+The macro is extracted once and its fingers merged
 (build/extracted/audiodac_merged.spice), and every deck that places the whole
 channel (channel, pd) simulates that netlist, named by path in both
 signoff/audiodac.toml and signoff/macro.toml. A deck that places one block
