@@ -136,79 +136,79 @@ sides of two TopMetal1 rings that run round the whole macro, avdd outside.
      - TopMetal1
      - west, east
      - 2.0, 1011.0
-     - 352.5
+     - 354.0
      - 4.0, ring side
    * - vss
      - TopMetal1
      - west, east
      - 8.0, 1005.0
-     - 352.5
+     - 354.0
      - 4.0, ring side
    * - dvdd
      - Metal2
      - north
      - 161.77
-     - 704.5
+     - 707.5
      - 2.0
    * - vrefp
      - Metal4
      - west
      - 0.5
-     - 462.70
+     - 465.70
      - 7.1
    * - vrefn
      - Metal4
      - west
      - 0.5
-     - 437.95
+     - 440.95
      - 7.1
    * - vcm
      - Metal2
      - east
      - 1012.5
-     - 416.80
+     - 419.80
      - 3.0
    * - out
      - Metal2
      - east
      - 1012.5
-     - 413.20
+     - 416.20
      - 3.0
    * - clamp
      - Metal2
      - north
      - 25.09
-     - 704.5
+     - 707.5
      - 0.3
    * - bias_en
      - Metal2
      - north
      - 46.53
-     - 704.5
+     - 707.5
      - 0.3
    * - drive_en
      - Metal2
      - north
      - 74.17
-     - 704.5
+     - 707.5
      - 0.3
    * - sw_en
      - Metal2
      - north
      - 101.81
-     - 704.5
+     - 707.5
      - 0.3
    * - dac_clk
      - Metal2
      - north
      - 129.45
-     - 704.5
+     - 707.5
      - 0.3
    * - data
      - Metal2
      - north
      - 157.09
-     - 704.5
+     - 707.5
      - 0.3
 
 The logic's ports are those of ``audiodac_logic`` in rtl/audiodac_logic.sv.
@@ -390,12 +390,10 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the four corners, and a row run at tt alone has a
-typical figure only. Every figure with a run named CI 6804b11 was printed by
-one ``.ci/run`` on a clean clone of commit 6804b11 on 8 cores, the run that
+typical figure only. Every figure with a run named CI 87be664 was printed by
+one ``.ci/run`` on a clean clone of commit 87be664 on 8 cores, the run that
 the README's Results section reports, in which all four sign-off
-configurations end in SIGNOFF PASS. Its channel, model and block figures
-equal those of the earlier run of afdad27, before the logic gained its
-volume, mute and test tone, which every channel and model deck ties low. The response at 20 kHz
+configurations end in SIGNOFF PASS. The response at 20 kHz
 comes from the datasheet runs of the atten bench described under Curves. In
 the Netlist column, macro means the whole macro's extraction with its
 fingers merged, the kit's buffers and all wiring between the blocks included,
@@ -425,14 +423,14 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - In-band output noise at tt, stretch goal (uVrms)
      -
      - 15.94
      -
      - at most 14, not met
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - In-band output noise, both switch states reached, driven at the pins
        only, .noise estimate (uVrms)
      - 13.87
@@ -440,35 +438,35 @@ routed logic from the stock OpenROAD flow.
      - 19.15
      - at most 24
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Output change, code step from mid-scale to half scale (V)
      - 0.4997
-     - 0.5011
-     - 0.5011
+     - 0.5012
+     - 0.5012
      - 0.495 to 0.505
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Output change under mismatch, 8 seeds at tt (V)
-     - 0.5002
+     - 0.5000
      -
-     - 0.5020
+     - 0.5014
      - 0.495 to 0.505
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Supply power at mid-scale, avdd and dvdd pins (mW)
      -
      - 3.18
      -
      - at most 3.8 at tt
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Attenuation, sw to out at 5.6448 MHz (dB)
      - 76.1
      - 78.8
      - 81.0
      - at least 70
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - Response, out over sw at 20 kHz (dB)
      - -2.17
      - -1.47
@@ -477,173 +475,173 @@ routed logic from the stock OpenROAD flow.
      - extracted
      - datasheet runs
    * - Wake-up, enable edge to within 1 mV of the settled output (us)
-     - 16.5
+     - 15.8
      - 25.6
      - 26.6
      - at most 50
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Wake-up pop, peak (mV)
      - 3.9
-     - 4.1
-     - 5.0
+     - 3.9
+     - 4.8
      - at most 20
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Wake-up pop under mismatch, 8 seeds at tt (mV)
      - 3.6
      -
-     - 5.8
+     - 6.7
      - at most 20
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Power-down current from avdd at 125 C, logic clocked (uA)
      - 0.018
      - 0.029
      - 0.062
      - at most 2
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Power-down current from avdd at 125 C, dvdd at 0 (uA)
      - 0.017
      - 0.028
      - 0.061
      - at most 2
      - macro
-     - CI 6804b11
+     - CI 87be664
    * - Phase margin of OA1 in the filter loop (deg)
      - 112.1
      - 112.8
-     - 115.1
+     - 115.2
      - at least 45
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - Phase margin of OA2 with 10 kOhm and 100 pF (deg)
      - 68.4
      - 71.1
      - 73.8
      - at least 45
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - Phase margin of OA3 in the filter loop (deg)
-     - 75.1
+     - 75.0
      - 78.4
      - 84.3
      - at least 45
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - Bias start-up, enable to within 10% of the reference current (us)
      - 0.16
      - 0.21
      - 0.24
      - at most 10
      - extracted
-     - CI 6804b11
+     - CI 87be664
    * - Bias start-up, enable to within 10% of OA1's tail current (us)
      - 2.30
      - 2.79
      - 3.48
      - at most 7, project row
      - extracted bias
-     - CI 6804b11
+     - CI 87be664
    * - Clamp on-resistance, out to vcm at mid-supply (Ohm)
      - 5.1
      - 8.2
      - 15.9
      - at most 20, project row
      - extracted clamp
-     - CI 6804b11
+     - CI 87be664
    * - level_shifter delay into 200 fF, rise / fall (ns)
-     - 0.91 / 1.45
-     - 1.52 / 2.13
-     - 3.08 / 3.61
+     - 0.91 / 1.44
+     - 1.51 / 2.12
+     - 3.08 / 3.60
      - at most 5, project rows
      - extracted shifter
-     - CI 6804b11
+     - CI 87be664
    * - level_shifter_high delay into 200 fF, rise / fall (ns)
-     - 0.77 / 1.63
-     - 1.19 / 2.50
-     - 2.08 / 4.68
+     - 0.77 / 1.62
+     - 1.19 / 2.49
+     - 2.08 / 4.66
      - at most 5, project rows
      - extracted shifter
-     - CI 6804b11
+     - CI 87be664
    * - Switch charge error Q01 + Q10 - Q00 - Q11 (fC)
-     - -0.174
-     - -0.046
-     - +0.051
+     - -0.176
+     - -0.048
+     - +0.048
      - none
      - extracted switch
-     - CI 6804b11
+     - CI 87be664
    * - Switch charge error under mismatch, 8 seeds at each corner (fC)
-     - -0.281
+     - -0.283
      -
-     - +0.157
+     - +0.151
      - within 0.35, project row
      - extracted switch
-     - CI 6804b11
+     - CI 87be664
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB)
      - 84.75
      - 85.61
      - 85.90
      - at least 82
      - model
-     - CI 6804b11
+     - CI 87be664
    * - THD, 1 kHz at -3 dBFS (dB)
      - -94.91
      - -94.41
      - -92.89
      - at most -90, stretch goal
      - model
-     - CI 6804b11
+     - CI 87be664
    * - Model against transistors, attenuation at 20 kHz (dB)
      - 0.0049
      - 0.0060
-     - 0.0073
+     - 0.0070
      - within 0.2
      - model
-     - CI 6804b11
+     - CI 87be664
    * - Logic bench, mismatches against the reference
      -
      - 0
      -
      - 0
      - RTL
-     - CI 6804b11
+     - CI 87be664
    * - Logic outputs unknown after reset, Icarus
      -
      - 0
      -
      - 0
      - RTL
-     - CI 6804b11
+     - CI 87be664
    * - Setup slack of the logic at 162.76 ns, slow / fast corner, 5% derate (ns)
      -
      - 3.55 / 4.38
      -
      - at least 0
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Hold slack of the logic, slow / fast corner, 5% derate (ns)
      -
      - 0.29 / 0.10
      -
      - at least 0
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Clock-gating setup slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 80.73 / 81.10
      -
      - at least 0, project row
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Clock-gating hold slack at the dac_clk gate, slow / fast corner (ns)
      -
      - 0.37 / 0.16
      -
      - at least 0, project row
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Setup slack from sample through the volume multiplier to the first
        integrator, slow / fast corner (ns)
      -
@@ -651,21 +649,21 @@ routed logic from the stock OpenROAD flow.
      -
      - none
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Detailed-route violations of the logic
      -
      - 0
      -
      - 0
      - flow
-     - CI 6804b11
+     - CI 87be664
    * - Logic power at 6.144 MHz, volume held (mW)
      -
      - 0.335
      -
      - none
      - flow estimate
-     - CI 6804b11
+     - CI 87be664
 
 The noise is an estimate from .noise with the switch held high and then low,
 because ngspice has no periodic noise analysis. Where the operating point
@@ -758,11 +756,11 @@ logic-test``, 52 checks passed in this tree).
    * - bias reference current within 10% of its final value
      -
      - 0.16 to 0.24 us after bias_en
-     - startup bench, CI 6804b11
+     - startup bench, CI 87be664
    * - op-amp tail currents within 10% of their final value
      -
      - 2.3 to 3.5 us after bias_en
-     - bias block bench, CI 6804b11
+     - bias block bench, CI 87be664
    * - drive_en rises, OA2's output stage on (40 clocks after bias_en)
      - 42 to 43
      - 7.45 to 7.61 us
@@ -773,8 +771,8 @@ logic-test``, 52 checks passed in this tree).
      - RTL, Icarus test
    * - out within 1 mV of its settled mid-scale value
      -
-     - 16.5 to 26.6 us
-     - channel bench, CI 6804b11
+     - 15.8 to 26.6 us
+     - channel bench, CI 87be664
 
 The bias brings the op-amps' tails up over one to two microseconds, so that the
 input pairs' gate charge does not kick vcm. OA2's first stage settles with
@@ -817,7 +815,7 @@ run's figures.
 
    out through wake-up and the step from mid-scale to half scale at tt, the
    whole extracted macro with the logic as RTL, from the channel bench's tt
-   run in the CI run of afdad27, drawn by tools/plot_channel.py.
+   run in the CI run of 87be664, drawn by tools/plot_channel.py.
 
 .. figure:: model_spectrum.png
 
@@ -924,22 +922,22 @@ charge error acts 9 % more often, so the second harmonic rises a little.
      - Run
    * - Attenuation, sw to out at 6.144 MHz (dB)
      - 77.05
-     - 79.65
-     - 81.84
+     - 79.66
+     - 81.85
      - at least 70, project row
-     - CI 6804b11
+     - CI 87be664
    * - SNDR, 1 kHz at -3 dBFS, 20 kHz band, model (dB)
      - 84.78
      - 85.43
      - 85.78
      - at least 82, project row
-     - CI 6804b11
+     - CI 87be664
    * - THD, 1 kHz at -3 dBFS, model (dB)
      - -93.44
      - -92.57
      - -91.20
      - none
-     - CI 6804b11
+     - CI 87be664
 
 The model takes its 6.144 MHz switch charges from the corner's own charge deck
 at 5.6448 MHz. The charges of a held bit, Q00 and Q11, are scaled by the
@@ -1017,5 +1015,5 @@ Through the model at tt (bench model_modes, noise off, two whole tone
 periods after one period of settling), the test tone's fundamental at out is
 -6.0096 dBV at volume 0 and -26.0098 dBV at volume 40, so the -20 dB setting
 lies 0.0002 dB from -20 dB (project row volume_level, within 0.1 dB, CI
-6804b11).
+87be664).
 

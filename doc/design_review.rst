@@ -161,7 +161,7 @@ benches under ``benches/``, the model bench under ``model/``, the flow under
        simulates, the extracted core once drawn, and a lead capacitor across
        R6 cancels the pole at x3. The design target is 55 deg.
      - ``benches/stability.py``, rows ``stability_oa1`` to ``stability_oa3``
-       at every corner on the extracted core; the least margin is 68.5 deg
+       at every corner on the extracted core; the least margin is 68.4 deg
        (OA2 at ff_cold) in the CI run named in the README
    * - DR-17
      - The switch's edge skew moves by about 5 ps per fF on pa and na, so a

@@ -149,7 +149,7 @@ The picture is written by the same script, run from the project's root as
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd
 png=doc/filter_core_layout.png -r layout/filter_core.py`.
 
-Magic extracts the core with 16.3 pF of wiring capacitance (the whole macro
+Magic extracts the core with 16.4 pF of wiring capacitance (the whole macro
 with 19.1 pF), 1.6 pF of the core's on
 x1 and x2 and 1.1 pF on x3, and writes one device for each finger. The
 benches simulate that netlist with the fingers of each device merged back into
@@ -294,10 +294,8 @@ on 2 threads.
 ## Results
 
 Every figure below was printed by one `.ci/run` on a clean clone of commit
-6804b11 on 8 cores with an empty HOME, in which all four configurations end
-in SIGNOFF PASS. Its channel, model and block figures equal those of the
-earlier run of afdad27, before the logic gained its volume, mute and test
-tone, which the channel and model decks tie low. The channel and power-down benches simulate the whole
+87be664 on 8 cores with an empty HOME, in which all four configurations end
+in SIGNOFF PASS. The channel and power-down benches simulate the whole
 macro's extraction with its fingers merged, the kit's buffers and all wiring
 between the blocks included, with the logic as RTL in d_cosim and its clock
 edges pinned (benches/clock.sp). The held benches (noise, atten, stability
@@ -319,26 +317,26 @@ channel_convergence).
 |---|---|---|---|---|---|
 | In-band noise, switch held (uVrms), .noise estimate, blocks extracted | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
 | In-band noise, both switch states (uVrms), whole extracted macro | at most 24 | 15.94 | 19.15 | 13.87 | 14.81 |
-| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5011 | 0.4997 | 0.5011 | 0.5008 |
-| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5002 to 0.5020 | | | |
+| Step, mid-scale to half scale (V) | 0.495 to 0.505 | 0.5012 | 0.4997 | 0.5011 | 0.5007 |
+| Step under mismatch, 8 seeds at tt (V) | 0.495 to 0.505 | 0.5000 to 0.5014 | | | |
 | Supply power at mid-scale, analog pins (mW) | at most 3.8 at tt | 3.18 | | | |
 | Attenuation, sw to out at 5.6448 MHz (dB), extracted | at least 70 | 78.8 | 81.0 | 76.1 | 80.5 |
-| Wake-up to within 1 mV (us) | at most 50 | 25.6 | 16.5 | 26.6 | 23.4 |
-| Wake-up pop (mV) | at most 20 | 4.1 | 5.0 | 4.7 | 3.9 |
-| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.6 to 5.8 | | | |
+| Wake-up to within 1 mV (us) | at most 50 | 25.6 | 15.8 | 26.6 | 23.1 |
+| Wake-up pop (mV) | at most 20 | 3.9 | 4.8 | 4.7 | 3.9 |
+| Wake-up pop under mismatch, 8 seeds at tt (mV) | at most 20 | 3.6 to 6.7 | | | |
 | Power-down current at 125 C, logic running / dvdd at 0 (uA) | at most 2 | 0.029 / 0.028 | 0.018 / 0.017 | 0.062 / 0.061 | 0.018 / 0.017 |
-| Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.8 / 71.1 / 78.4 | 112.1 / 73.8 / 80.1 | 112.6 / 68.4 / 75.1 | 115.1 / 71.0 / 84.3 |
+| Phase margin OA1 / OA2 / OA3 in the drawn loops (deg) | at least 45 | 112.8 / 71.1 / 78.4 | 112.1 / 73.8 / 80.1 | 112.7 / 68.4 / 75.0 | 115.2 / 71.0 / 84.3 |
 | Bias start-up, reference current within 10 % (us) | at most 10 | 0.21 | 0.24 | 0.16 | 0.20 |
-| Switch charge error, extracted switch, model bench (fC) | | -0.046 | +0.051 | -0.062 | -0.174 |
-| Switch charge error, 8 seeds at each corner (fC), drawn tracks of 7.15 Ohm, project row | within 0.35 | -0.167 to +0.035 | -0.112 to +0.157 | -0.161 to -0.001 | -0.281 to -0.108 |
+| Switch charge error, extracted switch, model bench (fC) | | -0.048 | +0.048 | -0.072 | -0.176 |
+| Switch charge error, 8 seeds at each corner (fC), drawn tracks of 7.15 Ohm, project row | within 0.35 | -0.161 to +0.035 | -0.109 to +0.151 | -0.162 to +0.001 | -0.283 to -0.105 |
 | SNDR, 1 kHz at -3 dBFS, 20 kHz band (dB), model | at least 82 | 85.61 | 84.75 | 85.85 | 85.90 |
 | THD, 1 kHz at -3 dBFS (dB), model, stretch | at most -90 | -94.41 | -92.89 | -94.52 | -94.91 |
-| Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0060 | 0.0070 | 0.0049 | 0.0073 |
-| Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4687 | 2.1710 / 2.1640 | 0.9788 / 0.9739 | 2.0736 / 2.0663 |
+| Model against transistors, attenuation at 20 kHz (dB) | within 0.2 | 0.0060 | 0.0070 | 0.0049 | 0.0069 |
+| Attenuation at 20 kHz, transistors / model (dB) | | 1.4747 / 1.4687 | 2.1710 / 2.1640 | 0.9788 / 0.9739 | 2.0732 / 2.0663 |
 | Bias start-up, OA1's tail current within 10 % (us), extracted bias, project row | at most 7 | 2.79 | 3.25 | 2.30 | 3.48 |
 | Clamp on-resistance, out to vcm (Ohm), extracted clamp, project row | at most 20 | 8.2 | 15.9 | 5.1 | 10.6 |
-| level_shifter delay, rise / fall (ns), extracted, project rows | at most 5 | 1.52 / 2.13 | 3.08 / 3.61 | 0.91 / 1.45 | 2.95 / 2.97 |
-| level_shifter_high delay, rise / fall (ns), extracted, project rows | at most 5 | 1.19 / 2.50 | 2.08 / 4.68 | 0.77 / 1.63 | 1.90 / 4.00 |
+| level_shifter delay, rise / fall (ns), extracted, project rows | at most 5 | 1.51 / 2.12 | 3.08 / 3.60 | 0.91 / 1.44 | 2.94 / 2.95 |
+| level_shifter_high delay, rise / fall (ns), extracted, project rows | at most 5 | 1.19 / 2.49 | 2.08 / 4.66 | 0.77 / 1.62 | 1.89 / 3.97 |
 | Logic bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | | | |
 | Setup / hold slack at 162.76 ns, slow corner (ns), flow, 5 % derate | at least 0 | 3.55 / 0.29 | | | |
 | Setup / hold slack at 162.76 ns, fast corner (ns), flow, 5 % derate | at least 0 | 4.38 / 0.10 | | | |
@@ -346,7 +344,7 @@ channel_convergence).
 | Clock-gating setup / hold slack at the dac_clk gate, slow corner (ns), project row | at least 0 | 80.73 / 0.37 | | | |
 | Clock-gating setup / hold slack at the dac_clk gate, fast corner (ns), project row | at least 0 | 81.10 / 0.16 | | | |
 | Detailed-route violations of the logic, flow | 0 | 0 | | | |
-| Attenuation, sw to out at 6.144 MHz (dB), extracted, project row attenuation_48k | at least 70 | 79.65 | 81.84 | 77.05 | 81.32 |
+| Attenuation, sw to out at 6.144 MHz (dB), extracted, project row attenuation_48k | at least 70 | 79.66 | 81.85 | 77.05 | 81.32 |
 | SNDR at 48 kHz, 1 kHz at -3 dBFS (dB), model, project row sndr_48k | at least 82 | 85.43 | 84.78 | 85.78 | 85.68 |
 | THD at 48 kHz, 1 kHz at -3 dBFS (dB), model | | -92.57 | -91.20 | -93.44 | -91.80 |
 | Test tone at volume 40 against volume 0, distance from -20 dB (dB), model, project row volume_level | within 0.1 at tt | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
@@ -362,8 +360,8 @@ project's own:
 | Design target | Target | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
 | SNDR (dB), model | at least 84 | 85.61 | 84.75 | 85.85 | 85.90 |
-| Wake-up (us) | at most 30 | 25.6 | 16.5 | 26.6 | 23.4 |
-| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 6.69 | | | |
+| Wake-up (us) | at most 30 | 25.6 | 15.8 | 26.6 | 23.1 |
+| Wake-up pop, mean plus three standard deviations of 8 seeds at tt (mV) | at most 10 | 7.94 | | | |
 | Bias start-up, reference current (us) | at most 5 | 0.21 | 0.24 | 0.16 | 0.20 |
 | Bias start-up, OA1's tail current (us), extracted bias | at most 5 | 2.79 | 3.25 | 2.30 | 3.48 |
 
@@ -380,10 +378,13 @@ gain and tone registers held), which with the 3.18 mW above gives about
 3.52 mW for the channel. Before the volume multiplier it was 175 uW at
 5.6448 MHz. The planted faults are each caught in the same run: the comb without
 its sign extension by logic_bench (1878657 mismatches), the slowed switch
-driver by sndr (73.98 to 76.93 dB), the cut Miller capacitor by
-stability_oa2 (2.94 to 6.17 deg), the resistor unit wired into R1's leg by
-filter_core's LVS, and the shifters' stubs left in their default order by
-shifter_high_fall (5.04 ns at ss_hot against 5 ns, a narrow catch).
+driver by sndr (73.96 to 76.93 dB), the cut Miller capacitor by
+stability_oa2 (2.95 to 6.18 deg), the resistor unit wired into R1's leg by
+filter_core's LVS, the shifters' stubs left in their default order by
+shifter_high_fall (5.02 ns at ss_hot against 5 ns, a narrow catch), the
+op-amp mirror rows without their upper tie by `make layout-rules` (LU.b in
+filter_core), and the keeper's gate head at the top of its finger by the
+same check (M2.e in each shifter).
 
 The in-band noise by block at ss_hot, from model/noise_contributions.py on a
 schematic run of the noise bench (switch high, in a copy whose nodesets name
@@ -426,14 +427,15 @@ channel (kind models), signoff/filter_core.toml the drawn core and switch
 (kind analog: DRC, LVS, extraction and the extracted core's noise row), and
 signoff/blocks.toml the drawn bias, clamp and level shifters (kind analog:
 DRC, LVS, extraction and one row of the project's own on each block, with
-its planted layout fault). The blocks share one configuration because they
+its planted layout faults). The blocks share one configuration because they
 share the corners and the clamp's bench drives the clamp through the drawn
 level_shifter_high.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests and the Python tests, then `signoff run` on each configuration in `signoff/`, and prints the open items |
+| `make test` | builds the logic, the layouts and the merged extraction, runs the Icarus tests, the Python tests and the layout rules check, then `signoff run` on each configuration in `signoff/`, and prints the open items |
 | `make layout` | draws every block's GDS under build/layout |
+| `make layout-rules` | checks every drawn layout against M1.e to M5.f and LU.b as the kit's layout rules write them (tools/layout_rules.py) |
 | `make extracted` | extracts the drawn core and blocks with Magic through `signoff extract` and merges their fingers into build/extracted/CELL_merged.spice |
 | `make channel` | simulates the whole channel at tt (RTL in d_cosim with Icarus, the macro as transistors from its extraction) and writes `doc/channel_tt.png` |
 | `make crossings` | every bench at the corner crossings of doc/corner_crossings.rst, outside CI |
@@ -456,65 +458,62 @@ matplotlib for the plots. The IHP SG13G2 kit is read from
 
 The plot is the channel bench's tt run in the CI run named under Results
 (the whole extracted macro), drawn by tools/plot_channel.py, the drawing that
-`make channel` makes. `make channel` on a fresh clone of commit afdad27 with
-an empty HOME, the channel run alone on the machine, passed in 948 s of wall
-time (941 s of user time, the layouts and extractions included) with the
-same tt figures as the CI run, and on a fresh clone of 89f01eb in 1009 s of
-wall time (1002 s of user time) with the same figures again.
+`make channel` makes. `make channel` was last run on a fresh clone of
+89f01eb, before the mirror rows' upper ties, with an empty HOME and the
+channel run alone on the machine. It passed in 1009 s of wall time (1002 s
+of user time, the layouts and extractions included) with the tt figures of
+that commit's CI run.
 
 ## Run times
 
-CPU time of every bench in the CI run of 6804b11 named under Results, summed
+CPU time of every bench in the CI run of 87be664 named under Results, summed
 over its runs by `python3 tools/run_times.py build/signoff`. Each deck prints
 ngspice's analysis time (`rusage time` at the end of its control section) and
 each command bench its own CPU time with that of its children (cpu_s). The
 channel's eight mismatch runs and four corners ran eight at a time beside the
-other benches, so each of its runs took about 810 s.
+other benches, so each of its runs took about 905 s.
 
 | Configuration | Fault | Bench | Runs | CPU s | CPU min |
 |---|---|---|---|---|---|
-| audiodac | | channel | 12 | 9699 | 161.7 |
-| audiodac | | charge | 32 | 858 | 14.3 |
-| audiodac | | flow | 1 | 650 | 10.8 |
-| audiodac | | model_modes | 4 | 463 | 7.7 |
-| audiodac | switch_driver | model | 4 | 326 | 5.4 |
-| audiodac | | model | 4 | 324 | 5.4 |
-| audiodac | | pd | 4 | 301 | 5.0 |
-| audiodac | | noise | 4 | 158 | 2.6 |
-| filter_core | | noise | 4 | 126 | 2.1 |
-| audiodac | miller_cap | stability | 4 | 124 | 2.1 |
-| audiodac | | stability | 4 | 106 | 1.8 |
-| audiodac | | atten | 4 | 76 | 1.3 |
-| audiodac | comb_sign | logic | 1 | 59 | 1.0 |
-| audiodac | | logic | 1 | 47 | 0.8 |
-| blocks | | bias | 4 | 29 | 0.5 |
+| audiodac | | channel | 12 | 10865 | 181.1 |
+| audiodac | | charge | 32 | 734 | 12.2 |
+| audiodac | | flow | 1 | 568 | 9.5 |
+| audiodac | | pd | 4 | 432 | 7.2 |
+| audiodac | | model_modes | 4 | 373 | 6.2 |
+| audiodac | | model | 4 | 336 | 5.6 |
+| audiodac | switch_driver | model | 4 | 312 | 5.2 |
+| audiodac | | noise | 4 | 218 | 3.6 |
+| filter_core | | noise | 4 | 146 | 2.4 |
+| audiodac | | stability | 4 | 122 | 2.0 |
+| audiodac | miller_cap | stability | 4 | 115 | 1.9 |
+| audiodac | | atten | 4 | 83 | 1.4 |
+| audiodac | comb_sign | logic | 1 | 56 | 0.9 |
+| audiodac | | logic | 1 | 49 | 0.8 |
+| blocks | | bias | 4 | 33 | 0.5 |
+| audiodac | | startup | 4 | 15 | 0.2 |
+| blocks | | level_shifter | 4 | 13 | 0.2 |
 | macro | | noise | 4 | 13 | 0.2 |
-| blocks | shifter_stubs | level_shifter | 4 | 12 | 0.2 |
-| audiodac | | startup | 4 | 12 | 0.2 |
-| blocks | | level_shifter | 4 | 9 | 0.1 |
-| blocks | | clamp | 4 | 8 | 0.1 |
+| blocks | | clamp | 4 | 10 | 0.2 |
+| blocks | shifter_stubs | level_shifter | 4 | 9 | 0.1 |
 
-The benches took 223.3 CPU minutes in all. The whole run, `.ci/run` on a
-clean clone of 6804b11 with an empty HOME on 8 cores and nothing else
-running, took 2329 s (38.8 minutes) of wall time and 229.7 minutes of user
+The benches took 241.7 CPU minutes in all. The whole run, `.ci/run` on a
+clean clone of 87be664 with an empty HOME on 8 cores and nothing else
+running, took 2530 s (42.2 minutes) of wall time and 250.9 minutes of user
 time, which `.ci/run` prints at its end, against a budget of 150 CPU minutes
-and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). The
-logic modes added about 20 CPU minutes of it: the bench model_modes 7.7, the
-flow 10.8 against 5.5 (the multiplier more than doubled the logic's cells,
-and a flow run with the earlier floorplan and mapping took 23.7 CPU minutes
-alone), the logic bench 1.8 against 0.2 with its fault, and the 6.144 MHz
-point of the atten bench. The channel runs took 161.7 CPU minutes on the
-same netlist that took 132.6 in the run of afdad27 and 157.4 in that of
-0ce9952, so one netlist's CPU time varies by about a fifth between runs on
-this machine. On a 2-core machine the same user time is about 115 minutes of
-wall time, near the 120 minute cut-off. A second clean-clone run on 1b3b635,
-whose only change to what CI runs is the flow's report script, printed the
-same figures in 228.3 minutes of user time and 2346 s (39.1 minutes) of wall
-time, every configuration SIGNOFF PASS. A third on 89f01eb, whose changes to
-what CI runs are the logic bench's own tasks and a stop in the flow's power
-script for a pin pattern that matches nothing, printed the same figures in
-244.4 minutes of user time and 2511 s (41.9 minutes) of wall time, the
-channel runs 171.6 of it. The macro's own configuration (DRC, LVS, extraction,
+and 30 minutes of wall time (see `signoff/pending`, ci_cpu_budget). On a
+2-core machine the same user time is about 125 minutes of wall time, over
+the 120 minute cut-off. The channel runs took 181.1 CPU minutes of it. On the
+netlist before the mirror rows' upper ties they took 132.6, 157.4, 161.7 and
+171.6 CPU minutes in four runs (afdad27, 0ce9952, 6804b11, 89f01eb), so one
+netlist's CPU time varies by up to 30 % between runs on this machine. The
+layout rules check took 1.1 s on the run's layouts, and the faults of
+signoff/blocks.toml and signoff/filter_core.toml, two in each and one of
+them planted for that check, took 45 s and 38 s of wall time. The logic modes took about 20 CPU minutes in the run of
+6804b11: the bench model_modes 7.7, the flow 10.8 against 5.5 (the
+multiplier more than doubled the logic's cells, and a flow run with the
+earlier floorplan and mapping took 23.7 CPU minutes alone), the logic bench
+1.8 against 0.2 with its fault, and the 6.144 MHz point of the atten bench.
+The macro's own configuration (DRC, LVS, extraction,
 LEF, its noise bench and the switch_lines fault) adds about 3 CPU minutes,
 and its extraction in the build about half a minute. The channel bench fell
 from 166.1 to 132.6 CPU minutes when it moved from the blocks placed apart
