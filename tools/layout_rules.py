@@ -35,15 +35,14 @@ def flat(layout, cell, layer):
     return region
 
 
-def wide_space(layout, cell, layer, wide, run, space):
-    """Places where a line wider than wide faces another line closer than space over more than run."""
-    metal = flat(layout, cell, layer)
-    half = int(round(wide / 2 / layout.dbu))
+def wide_space(metal, dbu, wide, run, space):
+    """Places where a line of merged metal wider than wide faces another closer than space over more than run."""
+    half = int(round(wide / 2 / dbu))
     # the opening keeps only the parts wider than wide
     wide_part = metal.sized(-half).sized(half)
     pairs = metal.separation_check(
-        wide_part, int(round(space / layout.dbu)), False, db.Metrics.Euclidian, None,
-        int(round(run / layout.dbu)) + 1, None, False)
+        wide_part, int(round(space / dbu)), False, db.Metrics.Euclidian, None,
+        int(round(run / dbu)) + 1, None, False)
     return [pair.bbox().center() for pair in pairs.each()]
 
 
@@ -67,8 +66,9 @@ def check(layout, cell):
     """{rule: sorted places in um} for every rule, empty where it holds."""
     found = {}
     for name, layer, rules in METALS:
+        metal = flat(layout, cell, layer)
         for suffix, wide, run, space in rules:
-            found[f"{name}.{suffix}"] = wide_space(layout, cell, layer, wide, run, space)
+            found[f"{name}.{suffix}"] = wide_space(metal, layout.dbu, wide, run, space)
     found["LU.b"] = latchup(layout, cell)
     # a pair is found from each side, so one place a pair
     return {rule: sorted({(round(p.x * layout.dbu, 3), round(p.y * layout.dbu, 3)) for p in places})
