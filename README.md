@@ -458,11 +458,11 @@ matplotlib for the plots. The IHP SG13G2 kit is read from
 
 The plot is the channel bench's tt run in the CI run named under Results
 (the whole extracted macro), drawn by tools/plot_channel.py, the drawing that
-`make channel` makes. `make channel` was last run on a fresh clone of
-89f01eb, before the mirror rows' upper ties, with an empty HOME and the
-channel run alone on the machine. It passed in 1009 s of wall time (1002 s
-of user time, the layouts and extractions included) with the tt figures of
-that commit's CI run.
+`make channel` makes. `make channel` on a fresh clone of 99b110e with an
+empty HOME, the channel run alone on the machine, passed in 755 s of wall
+time (751 s of user time, the layouts and extractions included) with the
+same tt figures as the CI run: step 0.50116 V, pop 3.93 mV, wake-up
+25.57 us and 3.18 mW.
 
 ## Run times
 
@@ -508,7 +508,12 @@ netlist before the mirror rows' upper ties they took 132.6, 157.4, 161.7 and
 netlist's CPU time varies by up to 30 % between runs on this machine. The
 layout rules check took 1.1 s on the run's layouts, and the faults of
 signoff/blocks.toml and signoff/filter_core.toml, two in each and one of
-them planted for that check, took 45 s and 38 s of wall time. The logic modes took about 20 CPU minutes in the run of
+them planted for that check, took 45 s and 38 s of wall time. A second clean-clone run on 99b110e, whose
+only change to what CI runs is that the check flattens each metal once,
+took 235.1 minutes of user time and 2342 s (39.0 minutes) of wall time, the
+channel runs 166.8 of it, every configuration SIGNOFF PASS, with the same
+figures wherever they were compared (the step, wake-up, pop, OA3 margin,
+48 kHz attenuation and shifter rows). The logic modes took about 20 CPU minutes in the run of
 6804b11: the bench model_modes 7.7, the flow 10.8 against 5.5 (the
 multiplier more than doubled the logic's cells, and a flow run with the
 earlier floorplan and mapping took 23.7 CPU minutes alone), the logic bench
